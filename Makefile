@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/r2r_dac8.toml
 SOURCES := $(shell find lusgen -name '*.py')
-SIZING_SOURCES := lusgen/sizing.py lusgen/kit.py lusgen/nodal.py lusgen/linearity.py \
+SIZING_SOURCES := $(wildcard lusgen/sizing/*.py) lusgen/kit.py lusgen/nodal.py lusgen/linearity.py \
 	signoff/r2r_dac8.limits.toml
 
 # signed-off cells

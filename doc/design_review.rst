@@ -53,7 +53,7 @@ it touches. A covering test that is not built yet stays on the pending list (``s
      - The switch budget is the nodal solve with the resistance of each bit to VREFH and to VREFL at every
        grid point. The sizing report prints 16.22 per bit, with ``dr_i = abs(r_H - r_L)`` of that bit,
        beside the nodal figure.
-     - Covered by ``doc/sizing.md``, written by ``lusgen/sizing.py``. It prints 16.22 per bit beside the
+     - Covered by ``doc/sizing.md``, written by ``lusgen/sizing/``. It prints 16.22 per bit beside the
        nodal figure at the tightest grid point, and the switch resistance is compared with an ngspice DC
        sweep in ``tests/test_sizing.py``.
    * - 4
@@ -65,7 +65,7 @@ it touches. A covering test that is not built yet stays on the pending list (``s
      - The unit is 1.41 x 245 um (0.12 % per unit), with R still near 57 kohm and the VREF current
        unchanged. The sizing target is a 99th percentile at or below 0.5 LSB. ``make mc400`` prints the
        share of samples above 0.5 LSB.
-     - The first cut of ``lusgen/sizing.py`` runs a fixed-seed numpy Monte Carlo of 1,000 ladders against
+     - The first cut of ``lusgen.sizing`` runs a fixed-seed numpy Monte Carlo of 1,000 ladders against
        the 99th percentile target. ``make mc400`` (400 mismatch samples of the linearity bench) is not built
        yet and is on the pending list.
    * - 5

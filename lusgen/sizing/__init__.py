@@ -1,0 +1,1 @@
+"""Hand sizing of the R-2R ladder DAC"""

@@ -53,7 +53,7 @@ Nothing under `build/` is committed.
 | sw_bit0 to sw_bit7 | the switch pair of bit i (2^i unit fingers per device, to VREFH and to VREFL) with its break-before-make driver | D, VREFH, VREFL, LEG, VDD, VSS |
 | sw_term | the always-on unit gate of the termination leg, to VREFL | NL, PL (tied to VDD and VSS by the level above), VREFL, LEG, VDD, VSS |
 
-The sizes come from `lusgen/sizing.py`, which writes `build/sizing.json` for the generators and the report `doc/sizing.md`. Regenerate the report with `python -m lusgen.sizing --json build/sizing.json --report doc/sizing.md --compare`, which also runs the three second simulations. Note that every ngspice deck that holds the switches as drawn in the schematic (total width with nf fingers) must set `.option wnflag=1`, because ngspice otherwise picks the thick-oxide model bin by the total width.
+The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.json` for the generators and the report `doc/sizing.md`. Regenerate the report with `python -m lusgen.sizing --json build/sizing.json --report doc/sizing.md --compare`, which also runs the three second simulations. Note that every ngspice deck that holds the switches as drawn in the schematic (total width with nf fingers) must set `.option wnflag=1`, because ngspice otherwise picks the thick-oxide model bin by the total width.
 
 ## Project checks
 
