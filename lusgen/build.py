@@ -6,17 +6,17 @@ import os
 import sys
 
 from lusgen.blocks.r2r_ladder import r2r_ladder
-from lusgen.blocks.switches import switch_cell, termination_cell, unit_gate
+from lusgen.blocks.switches import finger_caps, switch_cell, switch_size, termination_cell
 
 
 def cells(sizing):
     bits = sizing["bits"]
-    unit = unit_gate(sizing)
     switch = sizing["switch"]
+    caps = finger_caps(sizing)
     built = [r2r_ladder(bits, sizing["resistor"])]
-    built.append(termination_cell("sw_term", switch["term_units"], unit))
-    for bit, units in enumerate(switch["units"]):
-        built.append(switch_cell(f"sw_bit{bit}", units, unit))
+    built.append(termination_cell("sw_term", switch_size(switch["term"], switch["l"])))
+    for bit, entry in enumerate(switch["bits"]):
+        built.append(switch_cell(f"sw_bit{bit}", switch_size(entry, switch["l"]), caps))
     return built
 
 

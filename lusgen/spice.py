@@ -9,6 +9,8 @@ SCALES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
 }
+# the kit's own ngspice setting, which expands its subcircuits several times faster
+KIT_SETTINGS = "set ngbehavior=hsa"
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$", re.IGNORECASE)
 
 
@@ -45,7 +47,7 @@ def run_batch(deck, folder, name="deck.cir", executable="ngspice", seed=1, error
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={seed}\n")
+    (folder / ".spiceinit").write_text(f"{KIT_SETTINGS}\nset num_threads=1\nset rndseed={seed}\n")
     (folder / name).write_text(deck)
     log = folder / f"{Path(name).stem}.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")

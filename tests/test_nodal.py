@@ -83,7 +83,7 @@ def test_matches_ngspice(tmp_path):
 
     # write the deck, one switch resistor per leg
     lines = [f"nodal ladder with switches, code {SPICE_CODE}",
-             f"VH vh 0 {VREFH:.17g}", f"VL vl 0 {VREFL:.17g}"]
+             ".option wnflag=1", f"VH vh 0 {VREFH:.17g}", f"VL vl 0 {VREFL:.17g}"]
     for number, (a, b, ohms) in enumerate(code_resistors(ladder, SPICE_CODE)):
         lines.append(f"R{number} {a.lower()} {b.lower()} {ohms:.17g}")
     lines += [".control", "set numdgt=15", "op", f"print v(a{BITS - 1}) i(vh)", ".endc", ".end"]

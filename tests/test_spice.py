@@ -22,7 +22,8 @@ def test_output_and_log_of_a_run(tmp_path):
     output = run_batch("* deck\n.end\n", tmp_path / "run", "deck.cir", program)
     assert "value = 1.5" in output
     assert (tmp_path / "run" / "deck.log").read_text() == output
-    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+    settings = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in settings and "set ngbehavior=hsa" in settings
 
 
 def test_exit_status_fails_with_the_log_tail(tmp_path):

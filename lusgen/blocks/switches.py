@@ -2,20 +2,26 @@
 
 from lusgen import kit
 from lusgen.cell import Cell, label, paint, um
-from lusgen.primitives.bbm_driver import bbm_driver
-from lusgen.primitives.switch_pair import SwitchUnit, switch_pair
+from lusgen.primitives.bbm_driver import Load, bbm_driver
+from lusgen.primitives.switch_pair import SwitchSize, switch_pair
 
 GENERATOR = "lusgen.blocks.switches"
 GATES = ("NH", "PH", "NL", "PL")
 COLUMN_WIDTH = 0.5
-COLUMN_PITCH = 1.2
+COLUMN_PITCH = 0.9
 VIA = 0.3
 JOG = 0.5
 
 
-def unit_gate(sizing):
-    switch = sizing["switch"]
-    return SwitchUnit(switch["nfet_w"], switch["pfet_w"], switch["l"])
+def switch_size(entry, length):
+    """The drawn fingers of one transmission gate, from its entry in the sizing."""
+    return SwitchSize(int(entry["nfet_fingers"]), float(entry["nfet_w"]),
+                      int(entry["pfet_fingers"]), float(entry["pfet_w"]), float(length))
+
+
+def finger_caps(sizing):
+    caps = sizing["switch"]["finger_cap_um"]
+    return {"n": float(caps["n"]), "p": float(caps["p"])}
 
 
 def place(cell, child, x, y):
@@ -34,14 +40,25 @@ def via_at(layer, x, y):
     return paint(kit.MAGIC[layer], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
-def switch_cell(name, units, unit, sides=("H", "L"), generator=GENERATOR):
-    """A switch pair of `units` unit gates with its break-before-make driver at the left.
+def free_level(low, high, taken, step=0.05):
+    """The lowest level from low to high at least a jog and a spacing from every taken one."""
+    count = int((high - low) / step) + 1
+    for number in range(max(count, 0)):
+        level = low + number * step
+        if all(abs(level - other) >= JOG + 0.3 for other in taken):
+            return level
+    return None
+
+
+def switch_cell(name, size, caps, sides=("H", "L"), generator=GENERATOR):
+    """A switch pair of the given size with its break-before-make driver at the left.
 
     Gate signals leave the driver on metal 1, climb metal 2 columns between the two cells and
     reach the pair's metal 2 gate pins on metal 3, so no two routes share a layer where they cross.
     """
-    driver = bbm_driver(f"{name}_driver", units)
-    pair = switch_pair(f"{name}_pair", units, unit, sides=sides)
+    load = Load(size.nfet_w * size.nfet_fingers, size.pfet_w * size.pfet_fingers)
+    driver = bbm_driver(f"{name}_driver", load, caps)
+    pair = switch_pair(f"{name}_pair", size, sides=sides)
     ports = ["D", "VREFH", "VREFL", "LEG", "VDD", "VSS"]
     cell = Cell(name, ports, generator)
     cell.devices.append(f"Xdriver D NH PH NL PL VDD VSS {driver.name}")
@@ -82,9 +99,9 @@ def switch_cell(name, units, unit, sides=("H", "L"), generator=GENERATOR):
         _, x0, y0, x1, y1 = shifted(driver.pins[net], driver_dx, driver_dy)
         start_y = (y0 + y1) / 2
         _, tx0, ty0, tx1, ty1 = shifted(pair.pins[net], pair_dx, pair_dy)
-        end_y = ty0 + 0.6
-        if min(abs(end_y - level) for level in jog_levels) < JOG + 0.3:
-            raise ValueError(f"{net} route at y {end_y:.2f} um runs into a gate route")
+        end_y = free_level(ty0 + 0.6, ty1 - 0.6, jog_levels + [start_y])
+        if end_y is None:
+            raise ValueError(f"{net} route finds no level on its ring tab clear of the gate routes")
         cell.drawing += paint(kit.MAGIC["metal1"], x0, start_y - JOG / 2, riser + COLUMN_WIDTH,
                               start_y + JOG / 2)
         cell.drawing += paint(kit.MAGIC["metal1"], riser, end_y - JOG / 2, tx1, end_y + JOG / 2)
@@ -113,6 +130,6 @@ def switch_cell(name, units, unit, sides=("H", "L"), generator=GENERATOR):
     return cell
 
 
-def termination_cell(name, units, unit, generator=GENERATOR):
+def termination_cell(name, size, generator=GENERATOR):
     """The always-on gate to VREFL of the termination leg, gates tied by the level above."""
-    return switch_pair(name, units, unit, sides=("L",), generator=generator)
+    return switch_pair(name, size, sides=("L",), generator=generator)

@@ -67,6 +67,8 @@ class Point:
 TYPICAL = Point("tt", 3.3, 27.0)
 SLOW = Point("ss", 3.0, 125.0)
 FAST = Point("ff", 3.6, -40.0)
+POINTS = (TYPICAL, SLOW, FAST)
+SKEW_TARGET = 100e-12
 
 
 class CheckError(RuntimeError):
@@ -593,8 +595,26 @@ def skew_lines(typical):
     return lines
 
 
+def midscale_lines(found):
+    """The mid-scale skew at every point, against the target at tt."""
+    lines = []
+    for point in POINTS:
+        chosen = [result for result in found if result.point == point]
+        if not chosen:
+            raise CheckError(f"no timing at {point.describe()}")
+        value, top, other = midscale_skew(chosen)
+        line = (f"mid-scale skew at {point.describe()}: {abs(value) * 1e12:.1f} ps "
+                f"({top.cell} {top.edge} {top.delay * 1e9:.3f} ns, {other.cell} {other.edge} "
+                f"{other.delay * 1e9:.3f} ns)")
+        if point == TYPICAL:
+            met = "meets" if abs(value) <= SKEW_TARGET else "misses"
+            line += f", {met} the {SKEW_TARGET * 1e12:.0f} ps target"
+        lines.append(line)
+    return lines
+
+
 def check(extracted, sizing_path, run_dir=None, executable="ngspice", jobs=2):
-    """Every bit at tt and the MSB at ss and ff; returns the edge timings."""
+    """Every bit at tt, ss and ff; returns the edge timings."""
     unit = read_unit(sizing_path)
     folder = Path(extracted)
     bits = []
@@ -603,10 +623,9 @@ def check(extracted, sizing_path, run_dir=None, executable="ngspice", jobs=2):
         prepared = prepare(Cell(name, folder / f"{name}.spice", name))
         print(f"read {name}: {prepared.devices} transistors as {prepared.instances} instances")
         bits.append(prepared)
-    msb = bits[-1]
     if run_dir is None:
         run_dir = tempfile.mkdtemp(prefix="switch_timing_")
-    runs = [(bits, TYPICAL), ([msb], SLOW), ([msb], FAST)]
+    runs = [(bits, point) for point in POINTS]
     print(f"leg: {unit.leg_ohm / 1e3:.1f} kohm to vdd/2 plus the cell's extracted capacitance")
     print(f"running {len(runs)} ngspice decks in {run_dir}, {jobs} at a time, one thread each")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -631,7 +650,7 @@ def main(argv=None):
     try:
         found = check(args.extracted, args.sizing, args.run_dir, args.ngspice, args.jobs)
         typical = [result for result in found if result.point == TYPICAL]
-        skews = skew_lines(typical)
+        skews = skew_lines(typical) + midscale_lines(found)
     except (CheckError, kit.KitError) as error:
         print(f"switch_timing: {error}")
         print("FAIL")

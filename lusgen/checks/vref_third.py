@@ -229,6 +229,7 @@ def write_deck(ladder, run_dir):
     lines = [
         f"* VREF/3 property of {ladder.subckt}",
         f'.lib "{kit.spice_library()}" tt',
+        ".option wnflag=1",
         f'.include "{ladder.path.resolve()}"',
         f".temp {TEMP:g}",
         f"xladder {' '.join(nodes)} {ladder.subckt}",

@@ -1,25 +1,29 @@
 """Break-before-make driver"""
 
-import math
 from dataclasses import dataclass
 
 from lusgen import kit
 from lusgen.cell import Cell, label, paint, um
+from lusgen.fingers import split_near
 from lusgen.primitives import guard_ring as ring_primitive
 
 GENERATOR = "lusgen.primitives.bbm_driver"
 PORTS = ("D", "NH", "PH", "NL", "PL", "VDD", "VSS")
-STRENGTH_RANGE = (1, 128)
 
 # device sizes in um
 LENGTH = kit.MOS_5V_LMIN
-OUTPUT_NFET_W = 1.0
-LOGIC_NFET_W = 0.5
-PFET_W = 2.5
+OUTPUT_NFET_MIN = 0.5
+LOGIC_NFET_MIN = kit.MOS_5V_WMIN
 
-# scaling rule
-LOADS_PER_FINGER = 4
-OUTPUT_PER_LOGIC = 2
+# Scaling rule. The output nfet grows by OUTPUT_PER_LOAD um per um of switch nfet gate above a
+# fixed OUTPUT_BASE, because the driver's own wiring is a fixed load: a width in proportion to
+# the switch alone made the MSB's driver 0.6 ns faster than the LSB's on the extracted cells.
+OUTPUT_BASE = 0.41
+OUTPUT_PER_LOAD = 0.0677
+OUTPUT_PFET_RATIO = 2.5
+LOGIC_PER_OUTPUT = 0.25
+LOGIC_PFET_RATIO = 5.0
+LOAD_RANGE_UM = (kit.MOS_5V_WMIN, 1000.0)
 
 # routing in um
 VIA = 0.26
@@ -43,13 +47,25 @@ def snap(value):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{round(value, 6):g}"
+
+
+@dataclass(frozen=True)
+class Load:
+    """Total switch gate width on each nfet output (NH, NL) and each pfet output (PH, PL)."""
+
+    nfet_w: float
+    pfet_w: float
 
 
 @dataclass(frozen=True)
 class Sizes:
-    output: int
-    logic: int
+    """Finger count and finger width of each kind of driver device."""
+
+    output_n: tuple
+    output_p: tuple
+    logic_n: tuple
+    logic_p: tuple
 
 
 @dataclass(frozen=True)
@@ -76,46 +92,62 @@ class Transistor:
                 f"w={number(total)} l={number(LENGTH)} nf={self.fingers}")
 
 
-def check_strength(strength):
-    low, high = STRENGTH_RANGE
-    if isinstance(strength, bool) or not isinstance(strength, int) or not low <= strength <= high:
-        raise ValueError(f"strength must be a whole number of unit gates from {low} to {high}, "
-                         f"got {strength!r}")
-    return strength
+def check_load(load):
+    low, high = LOAD_RANGE_UM
+    for name in ("nfet_w", "pfet_w"):
+        value = getattr(load, name, None)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+            raise ValueError(f"load {name} must be a gate width from {low} to {high} um, "
+                             f"got {value!r}")
+    return load
 
 
-def sizes(strength):
-    """Fingers per device: output stages scale with the load, logic and feedback at half that."""
-    check_strength(strength)
-    output = max(1, math.ceil(strength / LOADS_PER_FINGER))
-    logic = max(1, math.ceil(output / OUTPUT_PER_LOGIC))
-    return Sizes(output, logic)
+def check_caps(caps):
+    for kind in ("n", "p"):
+        value = caps.get(kind) if isinstance(caps, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 1.0:
+            raise ValueError(f"finger cap of the {kind}fet must be at least 1 um, got {value!r}")
+    return caps
 
 
-def inverter(name, a, y, fingers, nfet_width):
-    return [(Transistor(f"{name}N", "n", y, a, "VSS", fingers, nfet_width),
-             Transistor(f"{name}P", "p", y, a, "VDD", fingers, PFET_W))]
+def sizes(load, caps):
+    """Output stages follow the switch gate width, logic and feedback at a quarter of them."""
+    check_load(load)
+    check_caps(caps)
+    output_n = max(OUTPUT_NFET_MIN, OUTPUT_BASE + OUTPUT_PER_LOAD * load.nfet_w)
+    logic_n = max(LOGIC_NFET_MIN, LOGIC_PER_OUTPUT * output_n)
+    return Sizes(
+        output_n=split_near(output_n, caps["n"], kit.MOS_5V_WMIN),
+        output_p=split_near(OUTPUT_PFET_RATIO * output_n, caps["p"], kit.MOS_5V_WMIN),
+        logic_n=split_near(logic_n, caps["n"], kit.MOS_5V_WMIN),
+        logic_p=split_near(LOGIC_PFET_RATIO * logic_n, caps["p"], kit.MOS_5V_WMIN))
 
 
-def nor2(name, early, late, y, fingers):
+def inverter(name, a, y, n_size, p_size):
+    return [(Transistor(f"{name}N", "n", y, a, "VSS", *n_size),
+             Transistor(f"{name}P", "p", y, a, "VDD", *p_size))]
+
+
+def nor2(name, early, late, y, n_size, p_size):
     """Two columns; the pfet of the late input sits next to the output."""
     middle = f"{y}_MID"
-    return [(Transistor(f"{name}AN", "n", y, early, "VSS", fingers, OUTPUT_NFET_W),
-             Transistor(f"{name}AP", "p", middle, early, "VDD", fingers, PFET_W)),
-            (Transistor(f"{name}BN", "n", y, late, "VSS", fingers, OUTPUT_NFET_W),
-             Transistor(f"{name}BP", "p", y, late, middle, fingers, PFET_W))]
+    return [(Transistor(f"{name}AN", "n", y, early, "VSS", *n_size),
+             Transistor(f"{name}AP", "p", middle, early, "VDD", *p_size)),
+            (Transistor(f"{name}BN", "n", y, late, "VSS", *n_size),
+             Transistor(f"{name}BP", "p", y, late, middle, *p_size))]
 
 
-def columns(strength):
+def columns(load, caps):
     """Device pairs, nfet below pfet, in order along the row."""
-    size = sizes(strength)
-    pairs = inverter("DB", "D", "DB", size.logic, LOGIC_NFET_W)
-    pairs += nor2("NL", "D", "FH", "NL", size.output)
-    pairs += inverter("PL", "NL", "PL", size.output, OUTPUT_NFET_W)
-    pairs += inverter("FL", "PL", "FL", size.logic, LOGIC_NFET_W)
-    pairs += nor2("NH", "DB", "FL", "NH", size.output)
-    pairs += inverter("PH", "NH", "PH", size.output, OUTPUT_NFET_W)
-    pairs += inverter("FH", "PH", "FH", size.logic, LOGIC_NFET_W)
+    size = sizes(load, caps)
+    output, logic = (size.output_n, size.output_p), (size.logic_n, size.logic_p)
+    pairs = inverter("DB", "D", "DB", *logic)
+    pairs += nor2("NL", "D", "FH", "NL", *output)
+    pairs += inverter("PL", "NL", "PL", *output)
+    pairs += inverter("FL", "PL", "FL", *logic)
+    pairs += nor2("NH", "DB", "FL", "NH", *output)
+    pairs += inverter("PH", "NH", "PH", *output)
+    pairs += inverter("FH", "PH", "FH", *logic)
     return pairs
 
 
@@ -242,9 +274,12 @@ def place_device(drawing, row, device, centre, left_gap, right_gap, verticals, m
         verticals.append((device.kind, terminal, riser, y))
 
 
-def bbm_driver(name, strength, generator=GENERATOR):
-    """A break-before-make driver for a switch of `strength` unit transmission gates."""
-    pairs = columns(strength)
+def bbm_driver(name, load, caps, generator=GENERATOR):
+    """A break-before-make driver for a transmission gate pair of the given gate load.
+
+    caps holds the widest finger of each kind ("n" and "p") in um.
+    """
+    pairs = columns(load, caps)
     cell = Cell(name, PORTS, generator)
     for pair in pairs:
         for device in pair:
@@ -271,7 +306,8 @@ def bbm_driver(name, strength, generator=GENERATOR):
     track_y, channel_top = track_positions(p_inner[3] + ring_width + CHANNEL_CLEARANCE)
     n_inner_y0 = channel_top + CHANNEL_CLEARANCE + ring_width
     pfet_row = Row("p", n_inner_y0 + CLEARANCE + BAR + kit.RULES["metal1_spacing"])
-    n_inner = (inner_x0, n_inner_y0, inner_x1, pfet_row.base + PFET_W + DIFF_TO_RING)
+    widest_pfet = max(pfet.width for _, pfet in pairs)
+    n_inner = (inner_x0, n_inner_y0, inner_x1, pfet_row.base + widest_pfet + DIFF_TO_RING)
     pfet_row.ring_middle = n_inner[3] + ring_width / 2
 
     # draw and strap every device
