@@ -7,8 +7,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/r2r_dac8.toml
 SOURCES := $(shell find lusgen -name '*.py')
-SIZING_SOURCES := $(wildcard lusgen/sizing/*.py) lusgen/kit.py lusgen/nodal.py lusgen/linearity.py \
-	signoff/r2r_dac8.limits.toml
+# the sizing reads the drawn switch cells for its area estimate
+SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 
 # signed-off cells
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit))

@@ -100,6 +100,11 @@ XHIGH_PO = {
     "head_mismatch": 6.3e-2,
 }
 
+# gate poly sheet resistance (Magic's sky130A tech file, resist allpolynonres), and the oxide
+# capacitance of the thick-oxide devices from the model's toxe = 11.6 nm and epsrox = 3.9
+POLY_SHEET_OHM = 48.2
+MOS_5V_OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 11.6e-9 * 1e-12
+
 # poly critical dimension shift by transistor corner, in m (parameters_fet_*)
 POLY_CD = {"tt": 0.0, "ss": 5.5e-9, "ff": -5.5e-9, "sf": 0.0, "fs": 0.0}
 

@@ -13,8 +13,8 @@ from lusgen.sizing.resistor import (BITS, DEVICE, DUMMIES_PER_END, LENGTH_STEP_U
                                     TARGET_PERCENTILE, TARGET_UNIT_OHM, choose_width,
                                     device_choice, mismatch_draws, resistance_grid, vref_currents)
 from lusgen.sizing.settling import length_tradeoff, settling_times
-from lusgen.sizing.switches import (GATE_L, choose_unit, inequality_table, measure_switches,
-                                    switch_linearity)
+from lusgen.sizing.switches import (GATE_L, choose_unit, finger_cap, finger_table,
+                                    inequality_table, measure_switches, switch_linearity)
 
 
 # whole sizing
@@ -34,7 +34,11 @@ def size(limits, work=None, compare=False):
     # switch unit, then every switch at every point
     choice = choose_unit(limits, work)
     unit = {"nfet_w": choice["nfet_w"], "pfet_w": choice["pfet_w"], "l": GATE_L}
-    switch = measure_switches(limits, unit, work)
+    cap = finger_cap(work)
+    caps = {"n": cap["limit_um"], "p": cap["limit_um"]}
+    fingers = finger_table(unit, cap["limit_um"])
+    drawn = {**unit, **fingers, "finger_cap_um": caps}
+    switch = measure_switches(limits, unit, fingers, work)
     switched = switch_linearity(width, length, limits, switch)
     current = vref_currents(width, length, limits)
     current["worst_with_switches"] = switched["vref_current"]
@@ -52,7 +56,8 @@ def size(limits, work=None, compare=False):
         "resistance": resistance_grid(width, length, limits),
         "vref_current": current,
         "settling": settling_times(width, length, limits, switch),
-        "area": block_area(width, length, limits, unit),
+        "area": block_area(width, length, limits, drawn, caps),
+        "finger_cap": cap,
         "switch_choice": choice,
         "switch_measurement": switch,
         "switch_linearity": switched,
@@ -64,8 +69,7 @@ def size(limits, work=None, compare=False):
                      "dummies_per_end": DUMMIES_PER_END,
                      "unit_ohm_tt": estimates["resistance"]["tt_27_ohm"],
                      "sigma_unit": chosen["sigma_unit"]},
-        "switch": {"nfet_w": unit["nfet_w"], "pfet_w": unit["pfet_w"], "l": unit["l"],
-                   "units": [2 ** bit for bit in range(BITS)], "term_units": 1},
+        "switch": drawn,
         "limits_file": limits["path"],
         "estimates": estimates,
     }

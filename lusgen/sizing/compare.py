@@ -9,7 +9,7 @@ from lusgen.sizing.limits import SizingError
 from lusgen.sizing.resistor import BITS, DEVICE
 from lusgen.sizing.runs import garbled, read_points, read_table, run_decks
 from lusgen.sizing.settling import LOAD_F, ideal_settling
-from lusgen.sizing.switches import FINGER_BINNING, LEG_OFFSET_V, gate_lines
+from lusgen.sizing.switches import FINGER_BINNING, LEG_OFFSET_V, gate_lines, single_finger
 
 # second simulations and their agreement
 SETTLING_CHECK = {"corner": "tt", "temp": 27.0, "vdd": 3.3}
@@ -113,16 +113,16 @@ def vref_deck(width, length, corner, temp, vdd, code, bits=BITS):
 
 def switch_sweep_deck(point, unit):
     """The unit switch high and low at one point, each leg swept about its operating point."""
-    nfet_w, pfet_w = unit["nfet_w"], unit["pfet_w"]
+    single = single_finger(unit["nfet_w"], unit["pfet_w"])
     lines = [f"unit switch sweep at corner {point['corner']}",
              f".lib {kit.spice_library()} {point['process']}", FINGER_BINNING,
              f"vsup vdd 0 {point['vdd']:g}",
              f"vh sh vdd dc {-LEG_OFFSET_V:g}",
-             *gate_lines("hh", "sh", "vdd", True, nfet_w, pfet_w, 1),
-             *gate_lines("hl", "sh", "0", False, nfet_w, pfet_w, 1),
+             *gate_lines("hh", "sh", "vdd", True, single),
+             *gate_lines("hl", "sh", "0", False, single),
              f"vl sl 0 dc {LEG_OFFSET_V:g}",
-             *gate_lines("lh", "sl", "vdd", False, nfet_w, pfet_w, 1),
-             *gate_lines("ll", "sl", "0", True, nfet_w, pfet_w, 1)]
+             *gate_lines("lh", "sl", "vdd", False, single),
+             *gate_lines("ll", "sl", "0", True, single)]
     low, high = LEG_OFFSET_V - SWEEP_HALF_V, LEG_OFFSET_V + SWEEP_HALF_V
     lines += [".control", f"option temp={point['temp']:g}",
               f"dc vh {-high:g} {-low:g} {SWEEP_STEP_V:g}", "wrdata high.txt i(vh)",

@@ -4,9 +4,7 @@ import math
 
 from lusgen import kit
 from lusgen.primitives import resistor_array
-from lusgen.sizing.area import (CHANNEL_UM, DEVICE_ROW_UM, DRIVER_CHANNEL_UM, DRIVER_CORE_FINGERS,
-                                DRIVER_FANOUT, DRIVER_FINGER_W, FINGER_END_UM, RING_UM,
-                                TRACKS_AND_RING_UM)
+from lusgen.sizing.area import CHANNEL_UM, TRACKS_AND_RING_UM
 from lusgen.sizing.compare import SWEEP_HALF_V
 from lusgen.sizing.resistor import (BITS, DUMMIES_PER_END, LENGTH_STEP_UM, TARGET_PERCENTILE,
                                     TARGET_UNIT_OHM)
@@ -129,8 +127,9 @@ def summary_section(sizing, failures):
               f"end of the row. Its resistance is {resistor['unit_ohm_tt'] / 1e3:.2f} kohm at tt "
               f"and 27 C and its mismatch sigma is {resistor['sigma_unit'] * 100:.3f} %. The unit "
               f"transmission gate is {kit.NFET_5V} {switch['nfet_w']:g}/{switch['l']:g} um in "
-              f"parallel with {kit.PFET_5V} {switch['pfet_w']:g}/{switch['l']:g} um, and the "
-              f"switch of bit i has 2^i unit fingers per device.", ""]
+              f"parallel with {kit.PFET_5V} {switch['pfet_w']:g}/{switch['l']:g} um. Each device "
+              f"of bit i has exactly 2^i unit widths, drawn as a few fingers no wider than "
+              f"{switch['finger_cap_um']['n']:g} um.", ""]
     return lines
 
 
@@ -232,9 +231,7 @@ def switch_sections(sizing):
           f"{choice['predicted_max_difference_ohm']:.0f} ohm (interpolated), "
           f"{switch['max_difference']['ohm']:.0f} ohm measured at "
           f"{point_name(switch['max_difference'])}"]])
-    lines += [f"The layout draws this unit as one finger of each device. The switch of bit i "
-              f"holds 2^i fingers per device ({', '.join(str(units) for units in unit['units'])}), "
-              f"and the termination gate to VREFL has {unit['term_units']} finger per device.", ""]
+    lines += fingers_section(sizing)
 
     lines += ["## Switch resistance over corners", "",
               f"Each corner is one ngspice run ({switch['runs']} runs, one thread each) with "
@@ -245,10 +242,11 @@ def switch_sections(sizing):
               "The gates are driven at vdd and 0 as the driver drives them, and the opposite gate "
               "of the pair is present and off. The table gives r_H / r_L of the unit in ohm.", "",
               "Note that the runs set `.option wnflag=1`, so that ngspice picks each device's "
-              "model bin by its finger width. By total width the multi-finger switches leave the "
-              "binary scaling (the 4-finger nfet by 8 % at tt), and the 16-finger nfet falls in "
-              "a bin that stops ngspice with a negative Pclm. Every deck that simulates the "
-              "multi-finger switches must set it.",
+              "model bin by its finger width, as it does for the extracted fingers. By total "
+              "width the widest switches have no model bin. The runs load the kit's combined "
+              "library (libs.tech/combined/sky130.lib.spice), whose continuous model files are "
+              "the ones that the sign-off's bench runs load, and they run under the kit's own "
+              "`set ngbehavior=hsa`.",
               ""]
     lines += table(
         ["Corner"] + [f"{temp:g} C, {vdd:g} V" for temp, vdd in columns],
@@ -270,10 +268,10 @@ def switch_sections(sizing):
 
     # every bit at the point of the largest unit resistance
     point = by_point[(largest["corner"], largest["temp"], largest["vdd"])]
-    lines += ["The multi-finger devices of the netlist (w is the total width over nf fingers) "
-              "are measured as well. The kit model's corner shift of the threshold depends on the "
-              "total width, so away from tt a bit of 2^i fingers is not exactly 2^i units in "
-              f"parallel. The table compares them at {point_name(largest)}.", ""]
+    lines += ["Every bit is measured as drawn, with its finger count and finger width (w is the "
+              "total width over nf fingers). A wide finger has a narrow-width effect of its own, "
+              "so a bit of 2^i unit widths is not exactly 2^i units in parallel. The table "
+              f"compares them at {point_name(largest)}.", ""]
     rows = []
     for entry in point["bits"]:
         scale = entry["units"]
@@ -432,6 +430,44 @@ def settling_section(sizing):
     return lines
 
 
+def fingers_section(sizing):
+    cap = sizing["estimates"]["finger_cap"]
+    switch = sizing["switch"]
+    lines = ["## Finger width", "",
+             "Neither the kit's model (rgatemod = 0) nor Magic's extraction carries the poly "
+             "resistance along a finger, so the finger width is capped by hand. The generator "
+             "contacts each gate at one end, where the mean distributed delay along the finger "
+             "is R C / 3. R is the poly sheet resistance times w / l and C is the gate "
+             "capacitance per area times w l, so the delay grows with w squared and the cap is "
+             f"w = sqrt(3 t / (R_sheet C_gate)) for t = {cap['delay_limit_s'] * 1e12:g} ps. The "
+             f"poly sheet resistance is {cap['poly_sheet_ohm']:g} ohm/sq (Magic's {kit.NAME} "
+             "tech file). The gate capacitance is read in ngspice from the AC current into the "
+             f"gate of one {cap['probe_w']:g} um finger, on, at {cap['point']['process']}, "
+             f"{cap['point']['temp']:g} C and {cap['point']['vdd']:g} V. The oxide alone gives "
+             f"{cap['kinds']['n']['oxide_farad_per_um2'] * 1e15:.2f} fF/um2 (toxe of the model), "
+             "and the overlaps add to it.", ""]
+    rows = [[f"{kind}fet", f"{entry['farad_per_um2'] * 1e15:.2f} fF/um2", f"{entry['cap_um']:.2f} um",
+             f"{cap['delay_at_limit_s'][kind] * 1e12:.2f} ps"]
+            for kind, entry in cap["kinds"].items()]
+    lines += table(["Device", "Gate capacitance", "Cap", "Delay at the drawn limit"], rows)
+    lines += [f"Both kinds are drawn under the smaller cap, {cap['limit_um']:g} um, so that the "
+              "NMOS and PMOS rows of a pair are about equally tall. Each device of bit i is split "
+              "into the fewest fingers whose widths, on the 10 nm grid, add up to exactly 2^i unit "
+              "widths.", ""]
+    rows = [[f"{bit}", f"{entry['units']}", f"{entry['nfet_fingers']} x {entry['nfet_w']:g} um",
+             f"{entry['nfet_fingers'] * entry['nfet_w']:g} um",
+             f"{entry['pfet_fingers']} x {entry['pfet_w']:g} um",
+             f"{entry['pfet_fingers'] * entry['pfet_w']:g} um"]
+            for bit, entry in enumerate(switch["bits"])]
+    term = switch["term"]
+    rows.append(["termination", f"{term['units']}", f"{term['nfet_fingers']} x {term['nfet_w']:g} um",
+                 f"{term['nfet_fingers'] * term['nfet_w']:g} um",
+                 f"{term['pfet_fingers']} x {term['pfet_w']:g} um",
+                 f"{term['pfet_fingers'] * term['pfet_w']:g} um"])
+    lines += table(["Bit", "Units", "nfet fingers", "nfet total", "pfet fingers", "pfet total"], rows)
+    return lines
+
+
 def area_section(sizing):
     area = sizing["estimates"]["area"]
     unit = sizing["switch"]
@@ -441,34 +477,22 @@ def area_section(sizing):
              f"{DUMMIES_PER_END} dummies at each end) at a pitch of {area['pitch_um']:.2f} um. "
              f"Each strip is {resistor_array.strip_height(length):.2f} um high, and "
              f"{TRACKS_AND_RING_UM:g} um is added for the tracks and the ring.", "",
-             "The estimate places the switch cells in a column beside the row, bit 0 to bit 7 "
-             "and then the termination, with their fingers along the column, and each bit's "
-             "driver beside its switch. A column that would outgrow the row starts a new one. "
-             "The model of each cell is as follows.", "",
-             f"- A switch cell is {kit.MOS_5V_FINGER_PITCH:g} um per finger plus "
-             f"{FINGER_END_UM:g} um at each end along the column. Across it holds the nfet and "
-             f"pfet rows of each gate, each row its width plus {DEVICE_ROW_UM:g} um for gate "
-             f"pads, rails and spacing, and {RING_UM:g} um of ring and clearance on each side "
-             "of the n-well group and of the p-tap group.",
-             f"- A driver has a core of {DRIVER_CORE_FINGERS} fingers and an output stage whose "
-             f"device width is the switch's gate width divided by a fan-out of {DRIVER_FANOUT}, "
-             f"drawn in fingers {DRIVER_FINGER_W:g} um wide at the same pitch and row allowance. "
-             f"It is as long as its switch cell, with {RING_UM:g} um of ring on each side.",
-             f"- Routing takes a {CHANNEL_UM:g} um channel between the row and the switch column "
-             f"and {DRIVER_CHANNEL_UM:g} um between the switches and the drivers.", ""]
-    rows = [[cell["name"], cell["units"], f"{cell['along_um']:.1f} x {cell['across_um']:.1f} um",
-             f"{cell['driver_fingers']}" if cell["driver_fingers"] else "-",
-             f"{cell['driver_area_um2']:.0f} um2" if cell["driver_fingers"] else "-"]
+             "The switch cells are the ones that the generator draws from this sizing, each "
+             "with its driver, and their boxes below are the drawn ones. The estimate stacks "
+             "them in a column beside the row, bit 0 to bit 7 and then the termination, and a "
+             "column that would outgrow the row starts a new one. Routing takes a "
+             f"{CHANNEL_UM:g} um channel between the row and each column.", ""]
+    rows = [[cell["name"], cell["units"], f"{cell['width_um']:.2f} x {cell['height_um']:.2f} um",
+             f"{cell['area_um2']:.0f} um2", f"{cell['transistors']}"]
             for cell in area["cells"]]
-    lines += table(["Cell", "Units", "Switch cell", "Driver fingers", "Driver device area"], rows)
+    rows.append(["all switch cells", "", "", f"{area['switch_area_um2']:.0f} um2",
+                 f"{area['transistors']}"])
+    lines += table(["Cell", "Units", "Drawn box", "Area", "Transistors (fingers)"], rows)
     lines += table(
         ["Part", "Size", "Area"],
         [["resistor row", f"{area['width_um']:.1f} x {area['height_um']:.1f} um",
           f"{area['row_area_um2']:.0f} um2"],
-         ["switch cells", f"column {area['switch_column_um']:.1f} um wide",
-          f"{area['switch_area_um2']:.0f} um2"],
-         ["drivers", f"column {area['driver_column_um']:.1f} um wide",
-          f"{area['driver_area_um2']:.0f} um2 of devices"],
+         ["switch cells", f"{area['columns']} column(s)", f"{area['switch_area_um2']:.0f} um2"],
          ["block bounding box", f"{area['block_width_um']:.1f} x {area['block_height_um']:.1f} um",
           f"{area['area_um2']:.0f} um2"]])
     lines += [f"The estimate is {area['area_um2']:.0f} um2 in {area['columns']} switch column(s) "

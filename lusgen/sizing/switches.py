@@ -5,13 +5,14 @@ import math
 import numpy as np
 
 from lusgen import kit, linearity, nodal
+from lusgen.fingers import GRID_UM, split_exact
 from lusgen.sizing.limits import SizingError, grid_values, on_grid
 from lusgen.sizing.resistor import BITS, unit_resistance
 from lusgen.sizing.runs import control_loop, garbled, prints, read_points, run_decks
 
 # unit transmission gate: the nfet stays at its start width and the pfet width is chosen
-NFET_UNIT_W = 1.0
-PFET_START_W = 3.0
+NFET_UNIT_W = 0.5
+PFET_START_W = 1.5
 GATE_L = kit.MOS_5V_LMIN
 WIDTH_GRID_UM = 0.01
 PFET_CANDIDATES = tuple(round(1.0 + 0.25 * step, 2) for step in range(21))
@@ -22,6 +23,12 @@ LEG_OFFSET_V = 0.005
 AC_FREQUENCY_HZ = 1e6
 SWITCH_SHARE = {"dnl": 0.1, "inl": 0.1}
 
+
+# finger cap: a gate contacted at one end has a mean distributed delay of R C / 3, which must
+# stay under GATE_DELAY_LIMIT_S; the gate capacitance is read on a probe device at tt
+GATE_DELAY_LIMIT_S = 10e-12
+PROBE_FINGER_W = 10.0
+PROBE_POINT = {"process": "tt", "temp": 27.0, "vdd": 3.3}
 
 # ngspice picks a model bin by the total width unless told to use the finger width. By total
 # width the 4-finger nfet is 8 % off four units and the 16-finger nfet falls in a bin that
@@ -55,11 +62,73 @@ def device_line(name, kind, drain, gate, source, body, width, fingers):
             f"pd={drain_perimeter:.6g} ps={source_perimeter:.6g}")
 
 
-def gate_lines(name, leg, rail, on, nfet_w, pfet_w, fingers):
+def single_finger(nfet_w, pfet_w):
+    return {"nfet_fingers": 1, "nfet_w": nfet_w, "pfet_fingers": 1, "pfet_w": pfet_w}
+
+
+def gate_lines(name, leg, rail, on, size):
     """A transmission gate from leg to rail, on or off as the driver sets it."""
     high, low = ("vdd", "0") if on else ("0", "vdd")
-    return [device_line(f"n{name}", "n", leg, high, rail, "0", nfet_w, fingers),
-            device_line(f"p{name}", "p", leg, low, rail, "vdd", pfet_w, fingers)]
+    return [device_line(f"n{name}", "n", leg, high, rail, "0", size["nfet_w"], size["nfet_fingers"]),
+            device_line(f"p{name}", "p", leg, low, rail, "vdd", size["pfet_w"], size["pfet_fingers"])]
+
+
+# finger cap and finger table
+
+def probe_deck():
+    """One finger of each kind, on, with its gate driven by an AC source."""
+    vdd = PROBE_POINT["vdd"]
+    width = PROBE_FINGER_W
+    lines = [f"gate capacitance of one finger at {PROBE_POINT['process']}",
+             f".lib {kit.spice_library()} {PROBE_POINT['process']}", FINGER_BINNING,
+             f"vsup vdd 0 {vdd:g}",
+             f"vgn gn 0 dc {vdd:g} ac 1",
+             device_line("nprobe", "n", "0", "gn", "0", "0", width, 1),
+             "vgp gp 0 dc 0 ac 1",
+             device_line("pprobe", "p", "vdd", "gp", "vdd", "vdd", width, 1),
+             ".control", f"option temp={PROBE_POINT['temp']:g}",
+             f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
+             'echo "point 0 0"', "print imag(i(vgn)) imag(i(vgp))", ".endc", ".end", ""]
+    return "\n".join(lines), ["imag(i(vgn))", "imag(i(vgp))"]
+
+
+def finger_cap(work=None):
+    """Widest finger of each kind whose one-end distributed gate delay R C / 3 meets the limit."""
+    deck, names = probe_deck()
+    print("measuring the gate capacitance of one finger: 1 ngspice run", flush=True)
+    run = run_decks({"finger_probe": deck}, work)["finger_probe"]
+    values = read_points("finger_probe", run, [0.0], [0.0], names)[(0.0, 0.0)]
+    omega = 2 * math.pi * AC_FREQUENCY_HZ
+    area = PROBE_FINGER_W * GATE_L
+    kinds = {}
+    for kind, name in (("n", "imag(i(vgn))"), ("p", "imag(i(vgp))")):
+        farad_per_um2 = abs(values[name]) / omega / area
+        if not farad_per_um2 > 0:
+            raise garbled("finger_probe", run, f"the {kind}fet gate shows no capacitance")
+        cap = math.sqrt(3 * GATE_DELAY_LIMIT_S / (kit.POLY_SHEET_OHM * farad_per_um2))
+        kinds[kind] = {"farad_per_um2": farad_per_um2, "cap_um": cap,
+                       "oxide_farad_per_um2": kit.MOS_5V_OXIDE_F_PER_UM2}
+    limit = math.floor(min(entry["cap_um"] for entry in kinds.values()) / GRID_UM) * GRID_UM
+    return {"delay_limit_s": GATE_DELAY_LIMIT_S, "poly_sheet_ohm": kit.POLY_SHEET_OHM,
+            "probe_w": PROBE_FINGER_W, "point": dict(PROBE_POINT), "kinds": kinds,
+            "limit_um": round(limit, 6),
+            "delay_at_limit_s": {kind: kit.POLY_SHEET_OHM * entry["farad_per_um2"] * limit ** 2 / 3
+                                 for kind, entry in kinds.items()}}
+
+
+def finger_table(unit, limit, bits=BITS):
+    """Fingers of every bit's devices, exactly 2^i unit widths each, under the finger limit."""
+    def entry(units):
+        found = {"units": units}
+        for kind in ("nfet", "pfet"):
+            try:
+                count, width = split_exact(units * unit[f"{kind}_w"], limit)
+            except ValueError as error:
+                raise SizingError(f"bit of {units} units: {error}") from None
+            found[f"{kind}_fingers"], found[f"{kind}_w"] = count, width
+        return found
+
+    return {"bits": [entry(2 ** bit) for bit in range(bits)], "term": entry(1)}
 
 
 def choice_deck(process, temps, vdds, candidates):
@@ -69,9 +138,9 @@ def choice_deck(process, temps, vdds, candidates):
     names = []
     for number, pfet_w in enumerate(candidates):
         lines.append(f"vh{number} h{number} vdd dc {-LEG_OFFSET_V:g}")
-        lines += gate_lines(f"h{number}", f"h{number}", "vdd", True, NFET_UNIT_W, pfet_w, 1)
+        lines += gate_lines(f"h{number}", f"h{number}", "vdd", True, single_finger(NFET_UNIT_W, pfet_w))
         lines.append(f"vl{number} l{number} 0 dc {LEG_OFFSET_V:g}")
-        lines += gate_lines(f"l{number}", f"l{number}", "0", True, NFET_UNIT_W, pfet_w, 1)
+        lines += gate_lines(f"l{number}", f"l{number}", "0", True, single_finger(NFET_UNIT_W, pfet_w))
         names += [f"i(vh{number})", f"i(vl{number})"]
     return "\n".join(lines + control_loop(temps, vdds, ["op", *prints(names)])), names
 
@@ -126,33 +195,33 @@ def choose_unit(limits, work=None):
     }
 
 
-def switch_deck(corner, temps, vdds, unit, bits=BITS):
-    """Every bit's switch pair high and low, the termination gate and a mid-rail unit gate."""
-    nfet_w, pfet_w = unit["nfet_w"], unit["pfet_w"]
+def switch_deck(corner, temps, vdds, unit, table, bits=BITS):
+    """Every bit's switch pair high and low as drawn, the termination gate and a mid-rail unit gate."""
+    single = single_finger(unit["nfet_w"], unit["pfet_w"])
     lines = [f"switch pairs at corner {corner['name']}",
              f".lib {kit.spice_library()} {corner['process']}", FINGER_BINNING,
              f"vsup vdd 0 {vdds[0]:g}"]
     currents, charges = [], []
     for bit in range(bits):
-        fingers = 2 ** bit
+        size = table["bits"][bit]
 
         # leg driven high: the gate to VREFH on, the gate to VREFL off
         lines.append(f"vh{bit} sh{bit} vdd dc {-LEG_OFFSET_V:g} ac 1")
-        lines += gate_lines(f"hh{bit}", f"sh{bit}", "vdd", True, nfet_w, pfet_w, fingers)
-        lines += gate_lines(f"hl{bit}", f"sh{bit}", "0", False, nfet_w, pfet_w, fingers)
+        lines += gate_lines(f"hh{bit}", f"sh{bit}", "vdd", True, size)
+        lines += gate_lines(f"hl{bit}", f"sh{bit}", "0", False, size)
 
         # leg driven low
         lines.append(f"vl{bit} sl{bit} 0 dc {LEG_OFFSET_V:g} ac 1")
-        lines += gate_lines(f"lh{bit}", f"sl{bit}", "vdd", False, nfet_w, pfet_w, fingers)
-        lines += gate_lines(f"ll{bit}", f"sl{bit}", "0", True, nfet_w, pfet_w, fingers)
+        lines += gate_lines(f"lh{bit}", f"sl{bit}", "vdd", False, size)
+        lines += gate_lines(f"ll{bit}", f"sl{bit}", "0", True, size)
         currents += [f"i(vh{bit})", f"i(vl{bit})"]
         charges += [f"imag(i(vh{bit}))", f"imag(i(vl{bit}))"]
 
     # termination gate, always on to VREFL, and a unit gate to VREFH at half the supply
     lines.append(f"vt st 0 dc {LEG_OFFSET_V:g} ac 1")
-    lines += gate_lines("t", "st", "0", True, nfet_w, pfet_w, 1)
+    lines += gate_lines("t", "st", "0", True, table["term"])
     lines += ["emid mid 0 vdd 0 0.5", f"vm sm mid dc {-LEG_OFFSET_V:g}"]
-    lines += gate_lines("m", "sm", "mid", True, nfet_w, pfet_w, 1)
+    lines += gate_lines("m", "sm", "mid", True, single)
     currents += ["i(vt)", "i(vm)"]
     charges += ["imag(i(vt))"]
     steps = ["op", *prints(currents), f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}",
@@ -160,12 +229,16 @@ def switch_deck(corner, temps, vdds, unit, bits=BITS):
     return "\n".join(lines + control_loop(temps, vdds, steps)), currents + charges
 
 
-def measure_switches(limits, unit, work=None, bits=BITS):
-    """Resistance and leg capacitance of every switch at every corner, temperature and supply."""
+def measure_switches(limits, unit, table, work=None, bits=BITS):
+    """Resistance and leg capacitance of every switch at every corner, temperature and supply.
+
+    Bit 0 is one finger of the unit on each device, so its resistances are the unit's.
+    """
     temps, vdds = grid_values(limits, "temps"), grid_values(limits, "vdds")
     decks, names = {}, None
     for corner in limits["corners"]:
-        decks[f"switch_{corner['name']}"], names = switch_deck(corner, temps, vdds, unit, bits)
+        decks[f"switch_{corner['name']}"], names = switch_deck(corner, temps, vdds, unit, table,
+                                                               bits)
     print(f"measuring the switches: {len(decks)} ngspice runs", flush=True)
     runs = run_decks(decks, work)
     omega = 2 * math.pi * AC_FREQUENCY_HZ
