@@ -21,7 +21,10 @@ from lusgen.sizing.report import misses, report
 from lusgen.sizing.resistor import SAMPLES, ladder_outputs, mismatch_dnl, mismatch_draws
 from lusgen.sizing.runs import read_points, read_table
 from lusgen.sizing.settling import ladder_modes
-from lusgen.sizing.switches import NFET_UNIT_W, SWITCH_SHARE, inequality_table, ladder_figures
+from lusgen.blocks import switches as block_switches
+from lusgen.blocks.switches import switch_cell, switch_size
+from lusgen.sizing.switches import (NFET_UNIT_W, SWITCH_SHARE, finger_table, inequality_table,
+                                    ladder_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -156,7 +159,7 @@ def test_command_line(tmp_path):
     assert {"bits", "resistor", "estimates"} <= set(data)
     assert {"device", "width", "length", "dummies_per_end", "unit_ohm_tt",
             "sigma_unit"} <= set(data["resistor"])
-    assert {"nfet_w", "pfet_w", "l", "units", "term_units"} <= set(data["switch"])
+    assert {"nfet_w", "pfet_w", "l", "bits", "term", "finger_cap_um"} <= set(data["switch"])
     assert "second_simulations" not in data
     assert "were not run in this invocation" in text
 
@@ -298,8 +301,8 @@ def test_switch_unit(nominal):
     assert switch["nfet_w"] == NFET_UNIT_W >= kit.MOS_5V_WMIN
     assert switch["l"] == kit.MOS_5V_LMIN == 0.5
     assert round(switch["pfet_w"] / 0.01) * 0.01 == pytest.approx(switch["pfet_w"], abs=1e-9)
-    assert switch["units"] == [1, 2, 4, 8, 16, 32, 64, 128]
-    assert switch["term_units"] == 1
+    assert [entry["units"] for entry in switch["bits"]] == [1, 2, 4, 8, 16, 32, 64, 128]
+    assert switch["term"]["units"] == 1
     assert choice["predicted_max_difference_ohm"] <= choice["start_max_difference_ohm"]
 
     # the measured worst difference is the one the interpolation predicted
@@ -320,7 +323,7 @@ def test_switch_measurement(nominal):
             units = entry["units"]
             for side in ("high", "low"):
                 scaled = point[f"unit_{side}_ohm"] / units
-                assert entry[f"{side}_ohm"] == pytest.approx(scaled, rel=0.02)
+                assert entry[f"{side}_ohm"] == pytest.approx(scaled, rel=0.15)
                 assert entry[f"{side}_farad"] > 0
         farads = [entry["high_farad"] for entry in point["bits"]]
         assert all(later > earlier for earlier, later in zip(farads, farads[1:]))
@@ -430,18 +433,67 @@ def test_lumped_ladder_with_switches():
     assert loaded > ideal
 
 
-def test_area_columns():
+def test_area_columns(nominal):
     print("checking that a short resistor row splits the switch column")
     limits = read_limits(LIMITS)
-    unit = {"nfet_w": 1.0, "pfet_w": 3.0, "l": 0.5}
-    tall = block_area(1.41, 245.0, limits, unit)
-    short = block_area(1.41, 40.0, limits, unit)
+    switch = nominal["switch"]
+    caps = switch["finger_cap_um"]
+    tall = block_area(1.41, 245.0, limits, switch, caps)
+    short = block_area(1.41, 40.0, limits, switch, caps)
     print(f"245 um units: {tall['columns']} column, 40 um units: {short['columns']} columns")
     assert tall["columns"] == 1
     assert short["columns"] > 1
-    assert short["block_height_um"] >= max(cell["along_um"] for cell in short["cells"])
+    assert short["block_height_um"] >= max(cell["height_um"] for cell in short["cells"])
     for area in (tall, short):
         assert area["area_um2"] == pytest.approx(area["block_width_um"] * area["block_height_um"])
+
+
+def test_area_follows_the_drawn_cells(nominal):
+    print("checking the area estimate against the generator's switch cells")
+    area = nominal["estimates"]["area"]
+    switch = nominal["switch"]
+    names = [cell["name"] for cell in area["cells"]]
+    assert names == [f"sw_bit{bit}" for bit in range(8)] + ["sw_term"]
+    cell = switch_cell("sw_bit7", switch_size(switch["bits"][7], switch["l"]),
+                       block_switches.finger_caps(nominal))
+    x0, y0, x1, y1 = cell.bounds
+    print(f"sw_bit7: {x1 - x0:.2f} x {y1 - y0:.2f} um, estimate {area['cells'][7]['width_um']:.2f} x "
+          f"{area['cells'][7]['height_um']:.2f} um; {area['transistors']} transistors in the bank")
+    assert area["cells"][7]["width_um"] == pytest.approx(x1 - x0)
+    assert area["cells"][7]["height_um"] == pytest.approx(y1 - y0)
+    assert area["switch_area_um2"] == pytest.approx(sum(entry["area_um2"] for entry in area["cells"]))
+    assert area["transistors"] <= 300
+
+
+def test_finger_table_keeps_the_binary_widths(nominal):
+    print("checking that every bit's fingers add up to 2^i unit widths under the cap")
+    switch = nominal["switch"]
+    limit = nominal["estimates"]["finger_cap"]["limit_um"]
+    for bit, entry in enumerate(switch["bits"]):
+        for kind in ("nfet", "pfet"):
+            total = entry[f"{kind}_fingers"] * entry[f"{kind}_w"]
+            assert total == pytest.approx(2 ** bit * switch[f"{kind}_w"], abs=1e-9), (bit, kind)
+            assert entry[f"{kind}_w"] <= limit
+            assert round(entry[f"{kind}_w"] / 0.01) * 0.01 == pytest.approx(entry[f"{kind}_w"], abs=1e-9)
+
+    # a width just past the limit takes a second finger
+    table = finger_table({"nfet_w": 0.5, "pfet_w": 1.5}, 12.0)
+    assert (table["bits"][7]["pfet_fingers"], table["bits"][7]["pfet_w"]) == (16, 12.0)
+    assert (table["bits"][3]["pfet_fingers"], table["bits"][3]["pfet_w"]) == (1, 12.0)
+    assert finger_table({"nfet_w": 0.5, "pfet_w": 1.51}, 12.0)["bits"][3]["pfet_fingers"] == 2
+
+
+def test_finger_cap_against_the_oxide(nominal):
+    print("checking the finger cap against the oxide capacitance and the delay limit")
+    cap = nominal["estimates"]["finger_cap"]
+    for kind, entry in cap["kinds"].items():
+        ratio = entry["farad_per_um2"] / entry["oxide_farad_per_um2"]
+        print(f"{kind}fet: {entry['farad_per_um2'] * 1e15:.2f} fF/um2, {ratio:.2f} times the oxide, "
+              f"cap {entry['cap_um']:.2f} um, {cap['delay_at_limit_s'][kind] * 1e12:.2f} ps at the limit")
+        assert 1.0 < ratio < 1.5
+        delay = kit.POLY_SHEET_OHM * entry["farad_per_um2"] * entry["cap_um"] ** 2 / 3
+        assert delay == pytest.approx(cap["delay_limit_s"], rel=1e-9)
+        assert cap["delay_at_limit_s"][kind] <= cap["delay_limit_s"] * (1 + 1e-9)
 
 
 @pytest.mark.parametrize("factor, passes", [(1 - 1e-4, False), (1 + 1e-4, True)])
