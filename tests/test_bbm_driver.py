@@ -1,8 +1,10 @@
 """Break-before-make driver"""
 
+import json
 import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import pytest
@@ -11,18 +13,23 @@ from lusgen import kit
 from lusgen.checks import switch_timing as timing
 from lusgen.checks.switch_timing import SimulationError, run_ngspice, verdict
 from lusgen.primitives import bbm_driver as driver
+from lusgen.primitives.bbm_driver import Load
 
 ROOT = Path(__file__).resolve().parents[1]
 GARBLED = ROOT / "tests" / "cases" / "bbm_driver_garbled.out"
+SIZING = ROOT / "build" / "sizing.json"
 
-# switch unit of the load: one nfet and one pfet finger per unit gate and side
-SWITCH_NFET_W = 1.0
-SWITCH_PFET_W = 3.0
-SWITCH_L = 0.5
+# the sizing rule of the output nfet, written out here so that the test does not share it
+OUTPUT_FLOOR = 0.5
+OUTPUT_BASE = 0.41
+OUTPUT_PER_LOAD = 0.0677
+GRID = 0.01
+FIXED_CAPS = {"n": 13.5, "p": 13.5}
+NARROW_CAPS = {"n": 4.0, "p": 4.0}
 
 CORNERS = ("tt", "ss", "ff")
-STRENGTHS = (1, 128)
-LAYOUT_STRENGTHS = (1, 8, 128)
+TRANSIENT_BITS = (0, 7)
+LAYOUT_BITS = (0, 3, 7)
 SUPPLIES = (3.0, 3.6)
 TEMPERATURES = (-40, 27, 125)
 POINTS = [(vdd, temp) for vdd in SUPPLIES for temp in TEMPERATURES]
@@ -33,12 +40,14 @@ EDGE_TIME = 0.2e-9
 DELAY_RATIO_LIMIT = 2.0
 WINDOWS = {"rising": (RISE_AT, FALL_AT), "falling": (FALL_AT, STOP)}
 GATE_NODES = {net: net for net in ("NH", "PH", "NL", "PL")}
+OUTPUT_DEVICES = ("NLAN", "NLBN", "NHAN", "NHBN", "PLN", "PHN")
+LOGIC_DEVICES = ("DBN", "FLN", "FHN")
 
 
 @dataclass(frozen=True)
 class EdgeResult:
     corner: str
-    strength: int
+    bit: int
     vdd: float
     temp: float
     edge: str
@@ -46,14 +55,61 @@ class EdgeResult:
     delay: float
 
     def describe(self):
-        return (f"{self.corner} strength {self.strength} {self.vdd:.1f} V {self.temp:g} C "
-                f"{self.edge} edge")
+        return f"{self.corner} bit {self.bit} {self.vdd:.1f} V {self.temp:g} C {self.edge} edge"
 
 
 def say(capsys, text):
     with capsys.disabled():
         print(f"\n{text}")
 
+
+# real sizing
+
+@lru_cache(maxsize=None)
+def sizing():
+    if not SIZING.is_file():
+        pytest.fail(f"{SIZING} is missing; run make sizing first")
+    return json.loads(SIZING.read_text())["switch"]
+
+
+def caps():
+    found = sizing()["finger_cap_um"]
+    return {"n": float(found["n"]), "p": float(found["p"])}
+
+
+def drawn(bit):
+    """Finger count and finger width of the bit's switch nfet and pfet."""
+    entry = sizing()["bits"][bit]
+    return ((int(entry["nfet_fingers"]), float(entry["nfet_w"])),
+            (int(entry["pfet_fingers"]), float(entry["pfet_w"])))
+
+
+def load_of(bit):
+    (n_count, n_width), (p_count, p_width) = drawn(bit)
+    return Load(n_count * n_width, p_count * p_width)
+
+
+def total(size):
+    count, width = size
+    return count * width
+
+
+def layout_cases():
+    """The drivers of bits 0, 3 and 7 as sized, and bit 7 under a 4 um cap in several fingers."""
+    cases = [(f"bit {bit}", load_of(bit), caps()) for bit in LAYOUT_BITS]
+    cases.append(("bit 7 at a 4 um cap", load_of(7), NARROW_CAPS))
+    return cases
+
+
+def rule(nfet_w):
+    return max(OUTPUT_FLOOR, OUTPUT_BASE + OUTPUT_PER_LOAD * nfet_w)
+
+
+def fields(line):
+    return dict(token.split("=") for token in line.split()[6:])
+
+
+# transient deck
 
 def measure_lines(k, vdd):
     """Control lines that measure both edges at point k."""
@@ -72,13 +128,17 @@ def expected_names(points):
     return names
 
 
-def deck(strength, corner, points):
-    cell = driver.bbm_driver("bbm_driver_tb", strength)
+def load_device(count, width):
+    return f"w={round(count * width, 6):g} l={sizing()['l']:g} nf={count}"
+
+
+def deck(bit, corner, points):
+    """The driver of a bit, loaded by that bit's switch devices as drawn."""
+    cell = driver.bbm_driver("bbm_driver_tb", load_of(bit), caps())
+    nfet, pfet = drawn(bit)
     first_vdd = points[0][0]
-    nfet_load = f"w={strength * SWITCH_NFET_W:g} l={SWITCH_L:g} nf={strength}"
-    pfet_load = f"w={strength * SWITCH_PFET_W:g} l={SWITCH_L:g} nf={strength}"
     lines = [
-        f"* bbm_driver transient, strength {strength}, corner {corner}",
+        f"* bbm_driver transient, bit {bit}, corner {corner}",
         f".lib {kit.spice_library()} {corner}",
         ".option wnflag=1",
         cell.spice().strip(),
@@ -88,13 +148,14 @@ def deck(strength, corner, points):
         f"vd D 0 pulse(0 {{vsupply}} {RISE_AT * 1e9:g}n {EDGE_TIME * 1e9:g}n {EDGE_TIME * 1e9:g}n "
         f"{(FALL_AT - RISE_AT - EDGE_TIME) * 1e9:g}n 100n)",
         f"xdut D NH PH NL PL VDD VSS {cell.name}",
-        "* switch gates of this strength, channels held at the rail where each turns on first",
-        f"xload_nh VSS NH VSS VSS {kit.NFET_5V} {nfet_load}",
-        f"xload_nl VSS NL VSS VSS {kit.NFET_5V} {nfet_load}",
-        f"xload_ph VDD PH VDD VDD {kit.PFET_5V} {pfet_load}",
-        f"xload_pl VDD PL VDD VDD {kit.PFET_5V} {pfet_load}",
+        "* switch gates of this bit, channels held at the rail where each turns on first",
+        f"xload_nh VSS NH VSS VSS {kit.NFET_5V} {load_device(*nfet)}",
+        f"xload_nl VSS NL VSS VSS {kit.NFET_5V} {load_device(*nfet)}",
+        f"xload_ph VDD PH VDD VDD {kit.PFET_5V} {load_device(*pfet)}",
+        f"xload_pl VDD PL VDD VDD {kit.PFET_5V} {load_device(*pfet)}",
     ]
-    lines += timing.reference_lines(SWITCH_NFET_W, SWITCH_PFET_W, SWITCH_L)
+    lines += timing.reference_lines(float(sizing()["nfet_w"]), float(sizing()["pfet_w"]),
+                                    float(sizing()["l"]))
     lines.append(".control")
     for k, (vdd, temp) in enumerate(points):
         lines += [f"alterparam vsupply={vdd:g}", "reset", f"option temp={temp:g}",
@@ -109,38 +170,39 @@ def parse(output, points):
     return timing.parse(output, expected_names(points))
 
 
-def edge_results(values, corner, strength, points):
+def edge_results(values, corner, bit, points):
     results = []
     for k, (vdd, temp) in enumerate(points):
         for edge in WINDOWS:
-            results.append(EdgeResult(corner, strength, vdd, temp, edge, timing.gap(values, k, edge),
+            results.append(EdgeResult(corner, bit, vdd, temp, edge, timing.gap(values, k, edge),
                                       timing.gate_delay(values, k, edge)))
     return results
 
 
-def simulate(corner, strength, folder, points=POINTS):
-    output = run_ngspice(deck(strength, corner, points), folder, "driver")
-    return edge_results(parse(output, points), corner, strength, points)
+def simulate(corner, bit, folder, points=POINTS):
+    output = run_ngspice(deck(bit, corner, points), folder, "driver")
+    return edge_results(parse(output, points), corner, bit, points)
 
 
 @pytest.fixture(scope="module")
 def transient(tmp_path_factory):
     base = tmp_path_factory.mktemp("bbm_driver")
-    jobs = [(corner, strength) for corner in CORNERS for strength in STRENGTHS]
+    jobs = [(corner, bit) for corner in CORNERS for bit in TRANSIENT_BITS]
     print(f"\nrunning {len(jobs)} ngspice decks of the driver, one thread each")
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        futures = {job: pool.submit(simulate, job[0], job[1], base / f"{job[0]}_{job[1]}") for job in jobs}
+        futures = {job: pool.submit(simulate, job[0], job[1], base / f"{job[0]}_bit{job[1]}")
+                   for job in jobs}
     results = {}
     for job, future in futures.items():
         results[job] = future.result()
-        print(f"  {job[0]} strength {job[1]}: {len(results[job])} edges measured")
+        print(f"  {job[0]} bit {job[1]}: {len(results[job])} edges measured")
     return results
 
 
 def table(results):
-    rows = ["corner strength  vdd   temp  edge      gap ps  delay ns"]
+    rows = ["corner bit  vdd   temp  edge      gap ps  delay ns"]
     for result in results:
-        rows.append(f"{result.corner:6} {result.strength:8d} {result.vdd:4.1f} {result.temp:6g}  "
+        rows.append(f"{result.corner:6} {result.bit:3d} {result.vdd:4.1f} {result.temp:6g}  "
                     f"{result.edge:8} {result.gap * 1e12:7.1f} {result.delay * 1e9:8.3f}")
     return "\n".join(rows)
 
@@ -148,9 +210,9 @@ def table(results):
 # netlist
 
 def test_netlist_ports_and_devices():
-    print("checking ports, device count, models, l and no m= in the netlist")
-    for strength in LAYOUT_STRENGTHS:
-        cell = driver.bbm_driver("drv", strength)
+    for case, load, cap in layout_cases():
+        print(f"checking ports, device count, models, l and no m=, {case}")
+        cell = driver.bbm_driver("drv", load, cap)
         assert cell.ports == ["D", "NH", "PH", "NL", "PL", "VDD", "VSS"]
         lines = cell.spice().splitlines()
         assert lines[1] == ".subckt drv D NH PH NL PL VDD VSS"
@@ -160,74 +222,131 @@ def test_netlist_ports_and_devices():
             tokens = line.split()
             assert tokens[5] in (kit.NFET_5V, kit.PFET_5V), line
             assert " m=" not in line and "mult" not in line, line
-            fields = dict(token.split("=") for token in tokens[6:])
-            assert set(fields) == {"w", "l", "nf"}, line
-            assert float(fields["l"]) >= 0.5 and int(fields["nf"]) >= 1, line
+            assert set(fields(line)) == {"w", "l", "nf"}, line
+            assert float(fields(line)["l"]) >= 0.5 and int(fields(line)["nf"]) >= 1, line
             assert tokens[4] == ("VSS" if tokens[5] == kit.NFET_5V else "VDD"), line
 
 
-def test_outputs_scale_with_strength():
-    print("checking that the output stages follow the load and the logic stays at half")
-    expected = {1: (1, 1), 2: (1, 1), 4: (1, 1), 8: (2, 1), 16: (4, 2), 32: (8, 4),
-                64: (16, 8), 128: (32, 16)}
-    for strength, (output, logic) in expected.items():
-        size = driver.sizes(strength)
-        assert (size.output, size.logic) == (output, logic), strength
-    previous = driver.sizes(1)
-    for strength in range(2, 129):
-        size = driver.sizes(strength)
-        assert size.output >= previous.output and size.logic >= previous.logic, strength
-        assert size.output * driver.LOADS_PER_FINGER >= strength, strength
-        previous = size
-
-    # count the fingers on the NH and PH drivers
-    cell = driver.bbm_driver("drv", 128)
-    drivers = [line for line in cell.devices if line.split()[1] in ("NH", "PH")]
-    assert drivers and all(line.endswith("nf=32") for line in drivers)
+def test_netlist_follows_the_sizes():
+    for case, load, cap in layout_cases():
+        print(f"checking that every device has the fingers of sizes() and w their total, {case}")
+        size = driver.sizes(load, cap)
+        cell = driver.bbm_driver("drv", load, cap)
+        for line in cell.devices:
+            name = line.split()[0][1:]
+            kind = "n" if name.endswith("N") else "p"
+            role = "output" if name[:-1] + "N" in OUTPUT_DEVICES else "logic"
+            assert role == "output" or name[:-1] + "N" in LOGIC_DEVICES, line
+            count, width = getattr(size, f"{role}_{kind}")
+            assert int(fields(line)["nf"]) == count, (case, line)
+            assert float(fields(line)["w"]) == pytest.approx(count * width), (case, line)
 
 
-@pytest.mark.parametrize("strength", [0, 300, -1, 129, 1.5, True, "8"])
-def test_bad_strength_is_refused(strength):
-    print(f"checking that strength {strength!r} is refused")
-    with pytest.raises(ValueError, match="strength"):
-        driver.bbm_driver("drv", strength)
+def test_sizes_follow_the_load():
+    crossing = (OUTPUT_FLOOR - OUTPUT_BASE) / OUTPUT_PER_LOAD
+    print(f"checking the output nfet floor around a load of {crossing:.4f} um")
+
+    # just under and just past the floor
+    under = driver.sizes(Load(crossing - 0.01, 1.0), FIXED_CAPS)
+    assert under == driver.Sizes((1, 0.5), (1, 1.25), (1, 0.42), (1, 2.1))
+    past = driver.sizes(Load(crossing + 0.01, 1.0), FIXED_CAPS)
+    assert rule(crossing + 0.01) > OUTPUT_FLOOR
+    assert abs(total(past.output_n) - rule(crossing + 0.01)) <= GRID + 1e-9
+    beyond = driver.sizes(Load(crossing + 0.2, 1.0), FIXED_CAPS)
+    assert total(beyond.output_n) == pytest.approx(0.51)
+    assert total(beyond.output_p) == pytest.approx(2.5 * 0.51, abs=GRID)
+
+    # growth over the bits of the real sizing
+    print("checking that the driver grows from bit to bit of the real sizing")
+    previous = None
+    for bit in range(len(sizing()["bits"])):
+        size = driver.sizes(load_of(bit), caps())
+        totals = [total(getattr(size, role)) for role in ("output_n", "output_p", "logic_n", "logic_p")]
+        print(f"  bit {bit}: load {load_of(bit)}, {size}")
+        if previous is not None:
+            assert all(now >= before for now, before in zip(totals, previous)), bit
+        previous = totals
+    first = driver.sizes(load_of(0), caps())
+    last = driver.sizes(load_of(len(sizing()["bits"]) - 1), caps())
+    assert total(last.output_n) > total(first.output_n)
+
+
+def test_fingers_under_the_cap_and_near_the_rule():
+    loads = [0.42 * 1.02 ** step for step in range(400) if 0.42 * 1.02 ** step <= 1000.0] + [1000.0]
+    for cap in (FIXED_CAPS, NARROW_CAPS, {"n": 4.0, "p": 6.0}):
+        print(f"checking {len(loads)} loads of 0.42 to 1000 um under finger caps {cap}")
+        for nfet_w in loads:
+            size = driver.sizes(Load(nfet_w, min(3 * nfet_w, 1000.0)), cap)
+            logic = max(kit.MOS_5V_WMIN, rule(nfet_w) / 4)
+            wanted = {"output_n": rule(nfet_w), "output_p": 2.5 * rule(nfet_w),
+                      "logic_n": logic, "logic_p": 5 * logic}
+            for role, width_um in wanted.items():
+                count, width = getattr(size, role)
+                assert count >= 1 and kit.MOS_5V_WMIN <= width <= cap[role[-1]], (cap, nfet_w, role)
+                assert abs(count * width - width_um) <= count * GRID + 1e-9, (cap, nfet_w, role, size)
+
+
+@pytest.mark.parametrize("load, cap, message", [
+    (Load(0.41, 1.53), FIXED_CAPS, "load nfet_w must be a gate width"),
+    (Load(0.5, 0.41), FIXED_CAPS, "load pfet_w must be a gate width"),
+    (Load(1001, 1.53), FIXED_CAPS, "load nfet_w must be a gate width"),
+    (Load(0.5, 1001), FIXED_CAPS, "load pfet_w must be a gate width"),
+    (Load(True, 1.53), FIXED_CAPS, "load nfet_w must be a gate width"),
+    (Load("8", 1.53), FIXED_CAPS, "load nfet_w must be a gate width"),
+    (Load(0.5, 1.53), {"n": 13.5}, "finger cap"),
+    (Load(0.5, 1.53), {"p": 13.5}, "finger cap"),
+    (Load(0.5, 1.53), {"n": 13.5, "p": 0.9}, "finger cap"),
+    (Load(0.5, 1.53), {"n": 0.9, "p": 13.5}, "finger cap"),
+])
+def test_bad_load_is_refused(load, cap, message):
+    print(f"checking that {load} with caps {cap} is refused")
+    with pytest.raises(ValueError, match=message):
+        driver.bbm_driver("drv", load, cap)
+
+
+def test_limits_of_the_load_are_accepted():
+    print("checking that loads of 0.42 and 1000 um and a finger cap of 1 um are drawn")
+    for load in (Load(0.42, 0.42), Load(1000.0, 1000.0)):
+        assert len(driver.bbm_driver("drv", load, FIXED_CAPS).devices) == 18
+    assert len(driver.bbm_driver("drv", Load(0.5, 1.53), {"n": 1.0, "p": 1.0}).devices) == 18
 
 
 # layout records
 
 def test_output_pins_on_the_right_edge():
-    print("checking the pin boxes against the cell bounds")
-    for strength in LAYOUT_STRENGTHS:
-        cell = driver.bbm_driver("drv", strength)
+    for case, load, cap in layout_cases():
+        print(f"checking the pin boxes against the cell bounds, {case}")
+        cell = driver.bbm_driver("drv", load, cap)
         x0, y0, x1, y1 = cell.bounds
         outputs = [cell.pins[name] for name in ("NH", "PH", "NL", "PL")]
         for layer, a0, b0, a1, b1 in outputs:
             assert layer in ("metal1", "metal2")
-            assert a1 == x1 and a0 < a1 and y0 <= b0 < b1 <= y1
+            assert a1 == x1 and a0 < a1 and y0 <= b0 < b1 <= y1, case
         for first in range(4):
             for second in range(first + 1, 4):
                 assert outputs[first][4] + 0.14 <= outputs[second][2] or \
-                    outputs[second][4] + 0.14 <= outputs[first][2]
-        assert cell.pins["D"][1] == x0
+                    outputs[second][4] + 0.14 <= outputs[first][2], case
+        assert cell.pins["D"][1] == x0, case
 
 
 def test_ports_made_in_order():
-    print("checking that every port is labelled on metal with port make in port order")
-    cell = driver.bbm_driver("drv", 8)
-    lines = cell.magic_script().splitlines()
-    made = []
-    for index, line in enumerate(lines):
-        if line.startswith("port make"):
-            text = lines[index - 1].split()
-            made.append((int(line.split()[2]), text[1], text[-1]))
-    assert sorted(made) == [(i + 1, name, "metal1") for i, name in enumerate(cell.ports)]
+    for case, load, cap in layout_cases():
+        print(f"checking that every port is labelled on metal with port make in port order, {case}")
+        cell = driver.bbm_driver("drv", load, cap)
+        lines = cell.magic_script().splitlines()
+        made = []
+        for index, line in enumerate(lines):
+            if line.startswith("port make"):
+                text = lines[index - 1].split()
+                made.append((int(line.split()[2]), text[1], text[-1]))
+        assert sorted(made) == [(i + 1, name, "metal1") for i, name in enumerate(cell.ports)], case
 
 
 def test_drawn_nets_keep_apart():
-    print("checking that drawn metal of different nets is at least 0.14 um apart")
     spacing = kit.RULES["metal1_spacing"]
-    for strength in LAYOUT_STRENGTHS:
-        cell = driver.bbm_driver("drv", strength)
+    for case, load, cap in layout_cases():
+        print(f"checking that drawn metal of different nets is at least {spacing} um apart, {case}")
+        cell = driver.bbm_driver("drv", load, cap)
         for layer in ("metal1", "metal2"):
             shapes = sorted((rect, net) for kind, net, rect in cell.shapes if kind == layer)
             for i, (first, net) in enumerate(shapes):
@@ -238,10 +357,24 @@ def test_drawn_nets_keep_apart():
                         continue
                     apart = max(second[0] - first[2], first[0] - second[2],
                                 second[1] - first[3], first[1] - second[3])
-                    assert apart >= spacing - 1e-9, (strength, layer, net, other, first, second)
+                    assert apart >= spacing - 1e-9, (case, layer, net, other, first, second)
 
 
 # transient
+
+def test_deck_loads_the_drawn_switch():
+    print(f"checking that the deck of bits {TRANSIENT_BITS} loads each output with the bit's switch devices")
+    for bit in TRANSIENT_BITS:
+        text = deck(bit, "tt", POINTS)
+        nfet, pfet = drawn(bit)
+        assert ".option wnflag=1" in text.splitlines()
+        loads = {line.split()[0]: line for line in text.splitlines() if line.startswith("xload_")}
+        assert set(loads) == {"xload_nh", "xload_nl", "xload_ph", "xload_pl"}
+        for name, line in loads.items():
+            count, width = nfet if name in ("xload_nh", "xload_nl") else pfet
+            assert int(fields(line)["nf"]) == count, line
+            assert float(fields(line)["w"]) == pytest.approx(count * width), line
+
 
 def test_gap_positive_at_every_corner(transient, capsys):
     results = [result for job in transient for result in transient[job]]
@@ -249,11 +382,12 @@ def test_gap_positive_at_every_corner(transient, capsys):
     assert not verdict(results), "\n".join(verdict(results))
 
 
-def test_delay_close_across_strengths(transient, capsys):
-    lines = ["checking the delay of strength 128 against strength 1 at every point"]
+def test_delay_close_across_bits(transient, capsys):
+    low, high = TRANSIENT_BITS
+    lines = [f"checking the delay of bit {high} against bit {low} at every point"]
     slow = []
     for corner in CORNERS:
-        for one, many in zip(transient[(corner, 1)], transient[(corner, 128)]):
+        for one, many in zip(transient[(corner, low)], transient[(corner, high)]):
             assert (one.vdd, one.temp, one.edge) == (many.vdd, many.temp, many.edge)
             ratio = many.delay / one.delay
             lines.append(f"  {one.describe()}: {one.delay * 1e9:.3f} ns against "
@@ -271,8 +405,8 @@ def test_edges_reported_separately(transient):
         for k in range(len(POINTS)):
             pair = results[2 * k:2 * k + 2]
             assert [result.edge for result in pair] == ["rising", "falling"]
-    good = EdgeResult("tt", 1, 3.3, 27, "rising", 50e-12, 0.5e-9)
-    bad = EdgeResult("tt", 1, 3.3, 27, "falling", -1e-12, 0.5e-9)
+    good = EdgeResult("tt", 0, 3.3, 27, "rising", 50e-12, 0.5e-9)
+    bad = EdgeResult("tt", 0, 3.3, 27, "falling", -1e-12, 0.5e-9)
     failures = verdict([good, bad])
     assert len(failures) == 1 and "falling edge" in failures[0] and "rising" not in failures[0]
 
@@ -280,7 +414,7 @@ def test_edges_reported_separately(transient):
 def test_gap_just_past_zero_fails():
     print("checking the verdict at a gap just below, at and just above zero")
     for gap, fails in ((-1e-15, True), (0.0, True), (1e-15, False)):
-        result = EdgeResult("ff", 128, 3.6, -40, "rising", gap, 0.5e-9)
+        result = EdgeResult("ff", 7, 3.6, -40, "rising", gap, 0.5e-9)
         assert bool(verdict([result])) == fails, gap
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from lusgen import kit
 from lusgen.checks import switch_timing as timing
 from lusgen.checks.switch_timing import CheckError, EdgeTiming, SimulationError
 
@@ -28,8 +29,16 @@ def say(capsys, text):
         print(f"\n{text}")
 
 
-def timing_of(cell, edge, gap=100e-12, delay=1e-9):
-    return EdgeTiming(cell, timing.TYPICAL, edge, gap, delay, delay)
+def timing_of(cell, edge, gap=100e-12, delay=1e-9, point=timing.TYPICAL):
+    return EdgeTiming(cell, point, edge, gap, delay, delay)
+
+
+def midscale_set(point, msb_rise, lower_fall, msb_fall=1.0e-9, lower_rise=1.0e-9):
+    """The MSB and bit 3 at one point, each edge with its own delay."""
+    return [timing_of("sw_bit7", "rising", delay=msb_rise, point=point),
+            timing_of("sw_bit7", "falling", delay=msb_fall, point=point),
+            timing_of("sw_bit3", "rising", delay=lower_rise, point=point),
+            timing_of("sw_bit3", "falling", delay=lower_fall, point=point)]
 
 
 def run_cli(capsys, *argv):
@@ -117,6 +126,40 @@ def test_skew_in_either_order():
         assert value == pytest.approx(-0.46e-9) and top is msb_fall and other is late
 
 
+def test_midscale_lines_at_every_point():
+    print("checking the mid-scale skew lines with the MSB faster and slower than bit 3")
+    cases = [
+        ("MSB faster", 1.0e-9, 1.0995e-9, "99.5 ps", "meets"),
+        ("MSB slower", 1.1005e-9, 1.0e-9, "100.5 ps", "misses"),
+    ]
+    for case, msb_rise, lower_fall, skew, word in cases:
+        found = (midscale_set(timing.TYPICAL, msb_rise, lower_fall)
+                 + midscale_set(timing.SLOW, 1.3e-9, 1.0e-9)
+                 + midscale_set(timing.FAST, 0.8e-9, 1.0e-9))
+        for order in (found, found[::-1]):
+            lines = timing.midscale_lines(order)
+            print(f"  {case}: " + "\n  ".join(lines))
+            assert len(lines) == 3
+            assert lines[0].startswith("mid-scale skew at tt 3.3 V 27 C: ")
+            assert f": {skew} (" in lines[0], case
+            assert lines[0].endswith(f", {word} the 100 ps target"), case
+            assert "sw_bit7 rising" in lines[0] and "sw_bit3 falling" in lines[0], case
+            assert lines[1].startswith("mid-scale skew at ss 3.0 V 125 C: 300.0 ps")
+            assert lines[2].startswith("mid-scale skew at ff 3.6 V -40 C: 200.0 ps")
+            assert not any(text in line for line in lines[1:] for text in ("meets", "misses"))
+
+
+def test_midscale_lines_need_every_point():
+    print("checking that a point without results is refused")
+    found = midscale_set(timing.TYPICAL, 1.0e-9, 1.0e-9) + midscale_set(timing.SLOW, 1.0e-9, 1.0e-9)
+    with pytest.raises(CheckError, match="no timing at ff 3.6 V -40 C"):
+        timing.midscale_lines(found)
+    with pytest.raises(CheckError, match="no timing at tt 3.3 V 27 C"):
+        timing.midscale_lines(found[4:])
+    with pytest.raises(CheckError, match="no timing"):
+        timing.midscale_lines([])
+
+
 # bad inputs
 
 def test_garbled_output_fails():
@@ -147,6 +190,60 @@ def test_garbled_run_fails_the_cli(tmp_path, capsys):
     code, output = run_cli(capsys, "--extracted", folder, "--sizing", sizing, "--ngspice", crash,
                            "--run-dir", tmp_path / "crash")
     assert code == 1 and "ngspice exited with status 3" in output and output.rstrip().endswith("FAIL")
+
+
+def measured_values(names, msb_shift):
+    """Made-up ngspice prints for every name: a 200 ps gap, a 1 ns delay, the MSB's rise later."""
+    values = {"vtn": 0.8, "vsp": 2.4, "low": 1.6, "high": 1.7, "vrefh": 1e-3, "through": 1e-9}
+    edges = {"d": 0.1e-9, "offn": 0.3e-9, "offp": 0.3e-9, "onn": 0.5e-9, "onp": 0.5e-9,
+             "halfn": 0.6e-9, "halfp": 0.6e-9, "leg": 1.1e-9}
+    lines = []
+    for name in names:
+        quantity, edge = name.split("_")[:2]
+        if quantity in values:
+            value = values[quantity]
+        else:
+            start = timing.RISE_AT if edge == "rising" else timing.FALL_AT
+            value = start + edges[quantity]
+        if quantity == "leg" and name.endswith(f"rising_{timing.MSB_CELL}"):
+            value += msb_shift
+        lines.append(f"{name} = {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_every_bit_at_every_point(tmp_path, capsys):
+    print("checking that the command runs all eight bits at tt, ss and ff and prints each mid-scale skew")
+    folder = extracted_folder(tmp_path / "extracted")
+    names = []
+    for bit in range(timing.BITS):
+        name = f"sw_bit{bit}"
+        names += timing.expected_names(timing.prepare(timing.Cell(name, folder / f"{name}.spice", name)))
+
+    # one made-up output for each corner's deck
+    shifts = {"tt": 99.5e-12, "ss": 150e-12, "ff": -40e-12}
+    branches = []
+    for corner, shift in shifts.items():
+        output = tmp_path / f"{corner}.out"
+        output.write_text(measured_values(names, shift))
+        branches.append(f"    {corner}.spice) cat {output} ;;")
+    body = "case \"$2\" in\n" + "\n".join(branches) + "\n    *) exit 5 ;;\nesac"
+    program = fake_ngspice(tmp_path, body)
+    run = tmp_path / "run"
+    code, output = run_cli(capsys, "--extracted", folder, "--sizing", sizing_file(tmp_path),
+                           "--ngspice", program, "--run-dir", run)
+    assert code == 0 and output.rstrip().endswith("PASS")
+    assert "running 3 ngspice decks" in output
+    for point in timing.POINTS:
+        assert f"  {point.describe()}: 8 cells measured" in output
+        deck = (run / point.corner / f"{point.corner}.spice").read_text()
+        assert f".lib {kit.spice_library()} {point.corner}\n" in deck
+        assert all(f".subckt sw_bit{bit}__sw_bit{bit} " in deck for bit in range(timing.BITS))
+    assert "mid-scale skew at tt 3.3 V 27 C: 99.5 ps" in output
+    assert "meets the 100 ps target" in output and "misses" not in output
+    assert "mid-scale skew at ss 3.0 V 125 C: 150.0 ps" in output
+    assert "mid-scale skew at ff 3.6 V -40 C: 40.0 ps" in output
+    rows = [line for line in output.splitlines() if line.startswith("sw_bit")]
+    assert len(rows) == timing.BITS * len(timing.POINTS) * len(timing.EDGES)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
