@@ -370,11 +370,13 @@ def test_switch_linearity(nominal):
 
 
 def fake_switch(differences, ohms=(57e3, 57e3)):
-    """Two grid points whose unit gates differ by the given amounts between the sides."""
+    """Two grid points whose gates, unit and drawn, differ by the given amounts between the sides."""
     points, entries = [], []
     for number, (difference, ohm) in enumerate(zip(differences, ohms)):
+        bits = [{"high_ohm": (2000.0 + difference) / 2 ** bit, "low_ohm": 2000.0 / 2 ** bit}
+                for bit in range(8)]
         points.append({"corner": f"c{number}", "temp": 27.0, "vdd": 3.0,
-                       "unit_high_ohm": 2000.0 + difference, "unit_low_ohm": 2000.0})
+                       "unit_high_ohm": 2000.0 + difference, "unit_low_ohm": 2000.0, "bits": bits})
         entries.append({"ohm": ohm, "bit_alone_dnl_lsb": [0.001 * (number + 1)] * 8,
                         "scaled": {"dnl_max_lsb": 0.002 * (number + 1)}})
     switch = {"points": points, "drift_ohm": 1000.0, "drift_side": "high"}

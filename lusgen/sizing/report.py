@@ -331,7 +331,7 @@ def inequality_section(sizing):
              "(chapter 16, section 16.1.3) sizes R from the switch tolerance dr with inequality "
              f"(16.22), 2R >= (2/3) 2^(n+1) dr, here 2R >= {inequality['factor']:.1f} dr. It was "
              "derived for a ladder with an equal switch in every leg. The table applies it to "
-             "each bit with dr_i = \\|r_H - r_L\\| / 2^i of that bit at the same point, at the point "
+             "each bit with dr_i = \\|r_H - r_L\\| of that bit as drawn at the same point, at the point "
              "where the inequality is tightest, beside the nodal DNL that the bit's switch causes "
              "alone and the nodal DNL of the whole ladder at that point.", ""]
     rows = []

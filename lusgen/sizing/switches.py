@@ -399,7 +399,8 @@ def inequality_table(switch, linearity_points, bits=BITS):
     for bit in range(bits):
         candidates = []
         for point, entry in zip(switch["points"], linearity_points):
-            difference = abs(point["unit_high_ohm"] - point["unit_low_ohm"]) / 2 ** bit
+            drawn = point["bits"][bit]
+            difference = abs(drawn["high_ohm"] - drawn["low_ohm"])
             candidates.append({"corner": point["corner"], "temp": point["temp"],
                                "vdd": point["vdd"], "dr_ohm": difference,
                                "two_r_ohm": 2 * entry["ohm"], "needed_ohm": factor * difference,

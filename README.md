@@ -39,7 +39,8 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | `check-layout` | the layout check: a closed p-tap ring on VSS around every resistor body, and exactly the configured number of unit-size dummies at each end of every row |
 | `check-vref-third` | the VREF/3 ladder check on the generated netlist |
 | `check-vref-third-extracted` | the same check on the extracted ladder |
-| `check-switch-timing` | the break-before-make gap, shoot-through current and D-to-LEG delay of the extracted switch cells |
+| `check-switch-timing` | the break-before-make gap, shoot-through current, D-to-LEG delay and mid-scale skew of the extracted switch cells at tt, ss and ff |
+| `time-bank-op` | one operating point of the whole switch bank on one core, on the schematic and on the extracted netlists, with their transistor counts and times |
 | `signoff` | `signoff run signoff/r2r_dac8.toml` |
 | `test` | the pytest suite |
 
@@ -50,10 +51,10 @@ Nothing under `build/` is committed.
 | Cell | Contents | Ports |
 |---|---|---|
 | r2r_ladder8 | 7 R rungs, eight 2R legs of two units each, the 2R termination, two dummies per end, a p-tap guard ring on VSS | P0 to P7 (leg ends), PT (termination end), OUT (node A7), VSS |
-| sw_bit0 to sw_bit7 | the switch pair of bit i (2^i unit fingers per device, to VREFH and to VREFL) with its break-before-make driver | D, VREFH, VREFL, LEG, VDD, VSS |
+| sw_bit0 to sw_bit7 | the switch pair of bit i (each device exactly 2^i unit widths, drawn as a few fingers no wider than the finger cap, to VREFH and to VREFL) with its break-before-make driver | D, VREFH, VREFL, LEG, VDD, VSS |
 | sw_term | the always-on unit gate of the termination leg, to VREFL | NL, PL (tied to VDD and VSS by the level above), VREFL, LEG, VDD, VSS |
 
-The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.json` for the generators and the report `doc/sizing.md`. Regenerate the report with `python -m lusgen.sizing --json build/sizing.json --report doc/sizing.md --compare`, which also runs the three second simulations. Note that every ngspice deck that holds the switches as drawn in the schematic (total width with nf fingers) must set `.option wnflag=1`, because ngspice otherwise picks the thick-oxide model bin by the total width.
+The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.json` for the generators and the report `doc/sizing.md`. Regenerate the report with `python -m lusgen.sizing --json build/sizing.json --report doc/sizing.md --compare`, which also runs the three second simulations. Note that every ngspice deck that holds the switches as drawn in the schematic (total width with nf fingers) must set `.option wnflag=1`, because ngspice otherwise picks the thick-oxide model bin by the total width. Every run folder that `lusgen.spice` makes also gets the kit's `set ngbehavior=hsa`, which expands the kit's subcircuits several times faster.
 
 ## Project checks
 
@@ -61,7 +62,7 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 |---|---|---|
 | VREF/3 ladder property, every bit, ngspice and numpy | 0.01 % on the generated netlist, 0.05 % on the extracted ladder | pytest, and `.ci/run` again on the extraction after the sign-off |
 | layout check | closed ring on VSS, exact dummy count | `.ci/run` on the unpatched layout, and the faults guard_ring_removed and end_dummy_missing |
-| break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive (tt for every bit, ss and ff for bit 7) | `.ci/run` after the extraction, and pytest |
+| break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive, every bit at tt, ss and ff. The mid-scale skew is printed against its 100 ps target at tt, which gates nothing | `.ci/run` after the extraction, and pytest |
 | sizing | the specification's limits, and a 99th percentile of the largest \|DNL\| at or below 0.5 LSB under mismatch | `make sizing`, which fails when a figure misses |
 
 The sign-off checks r2r_ladder8, sw_term and sw_bit0 to sw_bit7 in DRC, LVS and extraction, and plants four faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, and guard_ring_removed and end_dummy_missing must fail the layout check.
