@@ -19,10 +19,12 @@ ROOT = Path(__file__).resolve().parents[1]
 GARBLED = ROOT / "tests" / "cases" / "bbm_driver_garbled.out"
 SIZING = ROOT / "build" / "sizing.json"
 
-# the sizing rule of the output nfet, written out here so that the test does not share it
+# the sizing rules of the output and logic nfets, written out here so that the test does not share them
 OUTPUT_FLOOR = 0.5
-OUTPUT_BASE = 0.41
-OUTPUT_PER_LOAD = 0.0677
+OUTPUT_BASE = 0.45
+OUTPUT_PER_LOAD = 0.07
+LOGIC_BASE = 0.35
+LOGIC_PER_OUTPUT = 0.3
 GRID = 0.01
 FIXED_CAPS = {"n": 13.5, "p": 13.5}
 NARROW_CAPS = {"n": 4.0, "p": 4.0}
@@ -103,6 +105,10 @@ def layout_cases():
 
 def rule(nfet_w):
     return max(OUTPUT_FLOOR, OUTPUT_BASE + OUTPUT_PER_LOAD * nfet_w)
+
+
+def logic_rule(nfet_w):
+    return max(kit.MOS_5V_WMIN, LOGIC_BASE + LOGIC_PER_OUTPUT * rule(nfet_w))
 
 
 def fields(line):
@@ -248,7 +254,7 @@ def test_sizes_follow_the_load():
 
     # just under and just past the floor
     under = driver.sizes(Load(crossing - 0.01, 1.0), FIXED_CAPS)
-    assert under == driver.Sizes((1, 0.5), (1, 1.25), (1, 0.42), (1, 2.1))
+    assert under == driver.Sizes((1, 0.5), (1, 1.25), (1, 0.5), (1, 2.5))
     past = driver.sizes(Load(crossing + 0.01, 1.0), FIXED_CAPS)
     assert rule(crossing + 0.01) > OUTPUT_FLOOR
     assert abs(total(past.output_n) - rule(crossing + 0.01)) <= GRID + 1e-9
@@ -277,7 +283,7 @@ def test_fingers_under_the_cap_and_near_the_rule():
         print(f"checking {len(loads)} loads of 0.42 to 1000 um under finger caps {cap}")
         for nfet_w in loads:
             size = driver.sizes(Load(nfet_w, min(3 * nfet_w, 1000.0)), cap)
-            logic = max(kit.MOS_5V_WMIN, rule(nfet_w) / 4)
+            logic = logic_rule(nfet_w)
             wanted = {"output_n": rule(nfet_w), "output_p": 2.5 * rule(nfet_w),
                       "logic_n": logic, "logic_p": 5 * logic}
             for role, width_um in wanted.items():

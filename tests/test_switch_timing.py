@@ -160,6 +160,22 @@ def test_midscale_lines_need_every_point():
         timing.midscale_lines([])
 
 
+def test_skew_past_the_target_fails():
+    print("checking that a tt skew just past 100 ps fails and one just under passes, either way round")
+    slow_points = midscale_set(timing.SLOW, 1.5e-9, 1.0e-9) + midscale_set(timing.FAST, 0.7e-9, 1.0e-9)
+    for msb_rise, lower_fall, fails in ((1.0e-9, 1.0995e-9, False), (1.1005e-9, 1.0e-9, True),
+                                        (1.0e-9, 1.1005e-9, True), (1.0995e-9, 1.0e-9, False)):
+        found = midscale_set(timing.TYPICAL, msb_rise, lower_fall) + slow_points
+        for order in (found, found[::-1]):
+            failures = timing.skew_verdict(order)
+            print(f"  MSB {msb_rise * 1e9:.4f} ns, bit 3 {lower_fall * 1e9:.4f} ns: {failures or 'pass'}")
+            assert bool(failures) == fails
+            if fails:
+                assert "100.5 ps" in failures[0] and "past the 100 ps target" in failures[0]
+    with pytest.raises(CheckError, match="no timing at tt"):
+        timing.skew_verdict(slow_points)
+
+
 # bad inputs
 
 def test_garbled_output_fails():

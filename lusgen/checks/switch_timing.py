@@ -613,6 +613,18 @@ def midscale_lines(found):
     return lines
 
 
+def skew_verdict(found):
+    """A failure line when the mid-scale skew at tt is past its target."""
+    typical = [result for result in found if result.point == TYPICAL]
+    if not typical:
+        raise CheckError(f"no timing at {TYPICAL.describe()}")
+    value, top, other = midscale_skew(typical)
+    if abs(value) <= SKEW_TARGET:
+        return []
+    return [f"mid-scale skew at {TYPICAL.describe()}: {abs(value) * 1e12:.1f} ps ({top.cell} "
+            f"{top.edge}, {other.cell} {other.edge}) is past the {SKEW_TARGET * 1e12:.0f} ps target"]
+
+
 def check(extracted, sizing_path, run_dir=None, executable="ngspice", jobs=2):
     """Every bit at tt, ss and ff; returns the edge timings."""
     unit = read_unit(sizing_path)
@@ -651,6 +663,7 @@ def main(argv=None):
         found = check(args.extracted, args.sizing, args.run_dir, args.ngspice, args.jobs)
         typical = [result for result in found if result.point == TYPICAL]
         skews = skew_lines(typical) + midscale_lines(found)
+        failures = verdict(found) + skew_verdict(found)
     except (CheckError, kit.KitError) as error:
         print(f"switch_timing: {error}")
         print("FAIL")
@@ -658,7 +671,6 @@ def main(argv=None):
     print(LEGEND)
     print(table(found))
     print("\n".join(skews))
-    failures = verdict(found)
     for line in failures:
         print(line)
     print(f"finished in {time.monotonic() - began:.1f} s")

@@ -16,12 +16,15 @@ OUTPUT_NFET_MIN = 0.5
 LOGIC_NFET_MIN = kit.MOS_5V_WMIN
 
 # Scaling rule. The output nfet grows by OUTPUT_PER_LOAD um per um of switch nfet gate above a
-# fixed OUTPUT_BASE, because the driver's own wiring is a fixed load: a width in proportion to
-# the switch alone made the MSB's driver 0.6 ns faster than the LSB's on the extracted cells.
-OUTPUT_BASE = 0.41
-OUTPUT_PER_LOAD = 0.0677
+# fixed OUTPUT_BASE, and the logic nfet by LOGIC_PER_OUTPUT of the output above LOGIC_BASE,
+# because the driver's own wiring is a fixed load. A width in proportion to the switch alone
+# made the MSB's driver 0.6 ns faster than the LSB's on the extracted cells. The four values
+# were chosen by trial on the extracted cells (doc/switches.md).
+OUTPUT_BASE = 0.45
+OUTPUT_PER_LOAD = 0.07
 OUTPUT_PFET_RATIO = 2.5
-LOGIC_PER_OUTPUT = 0.25
+LOGIC_BASE = 0.35
+LOGIC_PER_OUTPUT = 0.3
 LOGIC_PFET_RATIO = 5.0
 LOAD_RANGE_UM = (kit.MOS_5V_WMIN, 1000.0)
 
@@ -111,11 +114,11 @@ def check_caps(caps):
 
 
 def sizes(load, caps):
-    """Output stages follow the switch gate width, logic and feedback at a quarter of them."""
+    """Output stages follow the switch gate width, and logic and feedback follow the outputs."""
     check_load(load)
     check_caps(caps)
     output_n = max(OUTPUT_NFET_MIN, OUTPUT_BASE + OUTPUT_PER_LOAD * load.nfet_w)
-    logic_n = max(LOGIC_NFET_MIN, LOGIC_PER_OUTPUT * output_n)
+    logic_n = max(LOGIC_NFET_MIN, LOGIC_BASE + LOGIC_PER_OUTPUT * output_n)
     return Sizes(
         output_n=split_near(output_n, caps["n"], kit.MOS_5V_WMIN),
         output_p=split_near(OUTPUT_PFET_RATIO * output_n, caps["p"], kit.MOS_5V_WMIN),
