@@ -13,9 +13,9 @@ SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 # signed-off cells
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit))
 
-.PHONY: setup all sizing netlists layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing time-bank-op signoff test clean
+.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing time-bank-op signoff test clean
 
-all: sizing netlists layout gds
+all: sizing netlists schematics layout gds
 
 # lusgen itself is not installed, so that a patched copy of the tree imports its own sources
 setup:
@@ -33,6 +33,35 @@ netlists: build/netlists.stamp
 build/netlists.stamp: build/sizing.json $(SOURCES)
 	$(PYTHON) -m lusgen.build --sizing build/sizing.json --build build
 	@touch $@
+
+# xschem views, checked against the committed ones, and their netlists
+XSCHEM := xschem -x -q -n -s --rcfile xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem/home
+SHEETS := r2r_dac8 tb_linearity tb_settling tb_glitch tb_multiplier
+
+# xschem writes no netlist when HOME has no .xschem folder, so it gets a home of its own.
+# A missing symbol shows in the netlist as IS MISSING and an unlabelled pin as a net numbered by xschem.
+schematics:
+	$(PYTHON) -m lusgen.views.xschem --out xschem
+	@git rev-parse --is-inside-work-tree > /dev/null 2>&1 || \
+	    { echo "error: this tree is no git work tree, so xschem/ cannot be checked against the committed views"; exit 1; }
+	@git diff --exit-code --stat HEAD -- xschem && test -z "$$(git ls-files --others --exclude-standard -- xschem)" || \
+	    { echo "error: xschem/ differs from the committed views, so commit what lusgen.views.xschem wrote"; exit 1; }
+	@mkdir -p $(XSCHEM_HOME)/.xschem build/spice build/benches
+	@for sheet in $(SHEETS); do \
+	    if [ $$sheet = r2r_dac8 ]; then folder=build/spice subckt=1; else folder=build/benches subckt=0; fi; \
+	    netlist=build/xschem/$$sheet.spice log=build/xschem/$$sheet.log; \
+	    rm -f $$netlist $$folder/$$sheet.spice; \
+	    echo "xschem: $$sheet"; \
+	    HOME=$(XSCHEM_HOME) $(XSCHEM) --tcl "set top_is_subckt $$subckt" -o $(CURDIR)/build/xschem -N $$sheet.spice \
+	        xschem/$$sheet.sch > $$log 2>&1 < /dev/null || \
+	        { cat $$log; echo "error: xschem failed on $$sheet, see $$log and $$netlist"; exit 1; }; \
+	    if grep -i "error" $$log; then echo "error: xschem reported an error on $$sheet, see $$log"; exit 1; fi; \
+	    test -s $$netlist || { echo "error: xschem wrote no netlist of $$sheet, see $$log"; exit 1; }; \
+	    if grep -E "IS MISSING|\bnet[0-9]+\b" $$netlist; then \
+	        echo "error: $$netlist has a missing symbol or an unlabelled pin"; exit 1; fi; \
+	    mv $$netlist $$folder/$$sheet.spice; \
+	done
 
 # Magic goes on with exit status 0 after a Tcl error, so each log and output is checked
 layout: build/layout.stamp

@@ -1,0 +1,140 @@
+"""xschem views and their netlists"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lusgen.views import xschem
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = ROOT / "xschem"
+SPICE = ROOT / "build" / "spice"
+BENCHES = ROOT / "build" / "benches"
+PORTS = "D0 D1 D2 D3 D4 D5 D6 D7 VREFH VREFL OUT VDD VSS"
+DUT = f"xdut {PORTS} r2r_dac8"
+INSTANCES = ["xladder P0 P1 P2 P3 P4 P5 P6 P7 PT OUT VSS r2r_ladder8"] + [
+    f"xbit{bit} D{bit} VREFH VREFL P{bit} VDD VSS sw_bit{bit}" for bit in range(8)] + [
+    "xterm VDD VSS VREFL PT VDD VSS sw_term"]
+SUPPLIES = ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "cload OUT 0 2p"]
+REFERENCES = ["vrefh VREFH 0 {vdd}", "vrefl VREFL 0 0"]
+CODE = ["vcode code 0 0"] + [
+    f"bd{bit} D{bit} 0 v = {{vdd}} * (floor(v(code)/{2 ** bit} + 1e-3) - 2*floor(v(code)/{2 ** (bit + 1)} + 1e-3))"
+    for bit in range(8)]
+DECKS = {
+    "tb_linearity": SUPPLIES + REFERENCES + CODE + [
+        ".control", "dc vcode 0 255 1", "wrdata linearity.txt v(out) i(vrefh)", ".endc"],
+    "tb_settling": SUPPLIES + REFERENCES + [
+        f"vd{bit} D{bit} 0 pulse(0 {{vdd}} 50n 1n 1n 1.5u 10u)" for bit in range(8)] + [
+        ".control", "tran 1n 3.1u 0 1n", "wrdata settling.txt v(out)", ".endc"],
+    "tb_glitch": SUPPLIES + REFERENCES + [
+        f"vd{bit} D{bit} 0 pulse({{vdd}} 0 100n 1n 1n 1u 10u)" for bit in range(7)] + [
+        "vd7 D7 0 pulse(0 {vdd} 100n 1n 1n 1u 10u)",
+        ".control", "tran 0.1n 2.1u 0 0.5n", "wrdata glitch.txt v(out)", ".endc"],
+    "tb_multiplier": SUPPLIES + ["vrefl VREFL 0 {vdd/2}", "vfrac frac 0 0", "bvrefh VREFH 0 v = {vdd} * v(frac)"]
+    + CODE + [".control", "alter vcode dc = 0", "dc vfrac 0 1 0.025", "wrdata multiplier0.txt v(vrefh) v(out)",
+              "alter vcode dc = 255", "dc vfrac 0 1 0.025", "wrdata multiplier255.txt v(vrefh) v(out)", ".endc"],
+}
+FILES = sorted([f"{cell}.sym" for cell in xschem.CELLS] + ["r2r_dac8.sch", "xschemrc"]
+               + [f"{name}.sch" for name in DECKS])
+
+
+def say(capsys, text):
+    with capsys.disabled():
+        print(f"\n{text}", end="")
+
+
+def netlist(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make schematics first")
+    return path.read_text().splitlines()
+
+
+def elements(lines):
+    """Lines of the deck that are neither comments nor blank."""
+    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def pins(symbol_text):
+    return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+) dir=", symbol_text, re.MULTILINE)
+
+
+def test_script_writes_every_file(tmp_path, capsys):
+    say(capsys, f"writing the views into {tmp_path}")
+    run = subprocess.run([sys.executable, "-m", "lusgen.views.xschem", "--out", str(tmp_path / "views")],
+                         cwd=ROOT, capture_output=True, text=True)
+    say(capsys, run.stdout + run.stderr)
+    assert run.returncode == 0
+    written = sorted(path.name for path in (tmp_path / "views").iterdir())
+    assert written == FILES
+    for name in FILES:
+        text = (tmp_path / "views" / name).read_text()
+        if name != "xschemrc":
+            assert text.startswith("v {xschem version="), name
+        assert "written by lusgen.views.xschem" in text, name
+
+
+def test_committed_views_follow_the_script(tmp_path, capsys):
+    say(capsys, f"comparing the script's views with {FOLDER}")
+    assert xschem.main(["--out", str(tmp_path)]) == 0
+    for name in FILES:
+        committed = FOLDER / name
+        assert committed.is_file(), f"{committed} is missing"
+        assert committed.read_text() == (tmp_path / name).read_text(), f"{committed} differs from the script's"
+
+
+@pytest.mark.parametrize("cell", [cell for cell in xschem.CELLS if cell != "r2r_dac8"])
+def test_symbol_pins_follow_the_cell_netlist(cell, capsys):
+    ports = [line.split()[2:] for line in netlist(SPICE / f"{cell}.spice") if line.startswith(f".subckt {cell} ")]
+    assert len(ports) == 1, f"{cell}.spice has no single .subckt {cell}"
+    say(capsys, f"{cell}: {' '.join(ports[0])}")
+    assert pins((FOLDER / f"{cell}.sym").read_text()) == ports[0]
+
+
+def test_block_netlist(capsys):
+    lines = netlist(SPICE / "r2r_dac8.spice")
+    body = elements(lines)
+    say(capsys, "\n".join(body))
+    assert lines[0].startswith("** sch_path:")
+    assert body[0] == f".subckt r2r_dac8 {PORTS}"
+    assert body[1:-1] == INSTANCES
+    assert body[-1] == ".ends"
+    assert pins((FOLDER / "r2r_dac8.sym").read_text()) == PORTS.split()
+    assert not any("m=" in line for line in body)
+
+
+@pytest.mark.parametrize("name", list(DECKS))
+def test_bench_netlist(name, capsys):
+    lines = netlist(BENCHES / f"{name}.spice")
+    body = elements(lines)
+    say(capsys, f"{name}: {lines[0]}, {len(body)} lines")
+    assert re.match(rf"\*\* sch_path: \S+/xschem/{name}\.sch$", lines[0])
+    assert body[0] == DUT
+    assert body[-1] == ".end"
+    assert sorted(body[1:-1]) == sorted(DECKS[name])
+    control = DECKS[name][DECKS[name].index(".control"):]
+    assert body[body.index(".control"):body.index(".endc") + 1] == control
+    assert not any(line.lower().startswith((".lib", ".include", ".inc ", ".subckt")) for line in body)
+
+
+def test_missing_output_folder_fails(capsys):
+    say(capsys, "running without --out")
+    with pytest.raises(SystemExit) as stop:
+        xschem.main([])
+    assert stop.value.code == 2
+    assert "--out" in capsys.readouterr().err
+
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    say(capsys, "asking for the view of sw_bit8")
+    assert xschem.main(["--out", str(tmp_path), "sw_bit8"]) == 2
+    assert "sw_bit8" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_one_view(tmp_path, capsys):
+    say(capsys, "writing the view of sw_term alone")
+    assert xschem.main(["--out", str(tmp_path), "sw_term"]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["sw_term.sym", "xschemrc"]
