@@ -1,0 +1,1 @@
+"""Post scripts of the r2r_dac8 benches"""
