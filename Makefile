@@ -13,7 +13,7 @@ SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 # signed-off cells
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit))
 
-.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing time-bank-op signoff test clean
+.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches time-bank-op signoff test clean
 
 all: sizing netlists schematics layout gds
 
@@ -88,6 +88,9 @@ check-layout: gds sizing
 
 check-switch-timing: extract
 	$(PYTHON) -m lusgen.checks.switch_timing --extracted build/extracted
+
+check-benches: sizing netlists schematics
+	$(PYTHON) -m lusgen.checks.bench_compare --sizing build/sizing.json --spice build/spice --benches build/benches
 
 time-bank-op: extract
 	$(PYTHON) -m lusgen.checks.bank_op --schematic build/spice --extracted build/extracted
