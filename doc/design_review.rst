@@ -65,8 +65,9 @@ it touches. A covering test that is not built yet stays on the pending list (``s
        unchanged. The sizing target is a 99th percentile at or below 0.5 LSB. ``make mc400`` prints the
        share of samples above 0.5 LSB.
      - The first cut of ``lusgen.sizing`` runs a fixed-seed numpy Monte Carlo of 1,000 ladders against
-       the 99th percentile target. ``make mc400`` (400 mismatch samples of the linearity bench) is not built
-       yet and is on the pending list.
+       the 99th percentile target. The sign-off runs the linearity bench over 40 mismatch samples at each
+       of the 7 corners. ``make mc400`` (400 mismatch samples of the linearity bench) is not built yet and is
+       on the pending list.
    * - 5
      - VREF/3 check at 0.5 % tolerance. The review computed that an MSB leg 0.7 % long gives DNL(127) =
        -0.89 LSB with node A7 only 0.46 % below VREF/3. The planted msb_2r_missized netlist (0.40 % long,
@@ -84,9 +85,9 @@ it touches. A covering test that is not built yet stays on the pending list (``s
      - The recompute has its own short figure code, written from equations 16.8 and 16.9 (section 16.1.1 of
        the same chapter). A hand-worked case is kept, in which an MSB leg 0.40 % long gives DNL(127) =
        -0.509 LSB. Worst codes are compared only where the worst value leads the next by more than 0.01 LSB.
-     - Not built yet. The later parts that write ``lusgen.linearity`` and ``lusgen.checks.recompute`` will
-       add a pytest of the recompute with the hand-worked case and a pytest of ``lusgen.linearity`` with a
-       bow-shaped transfer whose minimax figure is known by hand. On the pending list until then.
+     - ``tests/test_linearity.py`` holds the hand-worked MSB case and a bow-shaped transfer whose minimax
+       figure is known by hand. The recompute check (``lusgen.checks.recompute``) is not built yet and stays
+       on the pending list.
    * - 7
      - Gain error printed with its sign. With a balanced unit gate the review found -0.002 LSB at tt, 27 C
        and 3.0 V, and the sign reverses at fs, 125 C and 3.6 V. The sign-off does not accept a negative
@@ -94,8 +95,8 @@ it touches. A covering test that is not built yet stays on the pending list (``s
        times inside its limit.
      - medium
      - ``gain_error_lsb`` is the magnitude, and ``gain_error_signed_lsb`` carries the sign.
-     - Not built yet. The part that writes ``lusgen.linearity`` and the linearity bench will add a pytest
-       case with a negative gain error and print both figures. On the pending list until then.
+     - ``tests/test_linearity.py`` has a case with a negative gain error, and the linearity bench's post
+       script (``lusgen.benches.linearity``) prints both figures at every point of the sign-off.
 
 A second review read the plan and the specification without simulating anything. The case in Table 2 held
 for the plan, and the design was changed to answer it.

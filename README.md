@@ -34,12 +34,14 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | `setup` | the virtual environment `.venv` with the packages of `requirements.txt` |
 | `sizing` | `build/sizing.json` and the sizing report `build/sizing.md` |
 | `netlists` | `build/spice/CELL.spice` and `build/mag/CELL.tcl` for every cell |
+| `schematics` | the xschem symbols and schematics in `xschem/`, typed out by `lusgen.views.xschem` and checked against the committed ones, then xschem's netlists `build/spice/r2r_dac8.spice` and `build/benches/tb_NAME.spice` |
 | `layout`, `gds` | `build/mag/CELL.mag` and `build/gds/CELL.gds` through Magic |
 | `extract` | `build/extracted/CELL.spice` through `signoff extract` |
 | `check-layout` | the layout check: a closed p-tap ring on VSS around every resistor body, and exactly the configured number of unit-size dummies at each end of every row |
 | `check-vref-third` | the VREF/3 ladder check on the generated netlist |
 | `check-vref-third-extracted` | the same check on the extracted ladder |
 | `check-switch-timing` | the break-before-make gap, shoot-through current, D-to-LEG delay and mid-scale skew of the extracted switch cells at tt, ss and ff |
+| `check-benches` | the linearity bench at tt against the nodal solve of the same ladder, and the settling bench against the sizing's estimate |
 | `time-bank-op` | one operating point of the whole switch bank on one core, on the schematic and on the extracted netlists, with their transistor counts and times |
 | `signoff` | `signoff run signoff/r2r_dac8.toml` |
 | `test` | the pytest suite |
@@ -53,6 +55,7 @@ Nothing under `build/` is committed.
 | r2r_ladder8 | 7 R rungs, eight 2R legs of two units each, the 2R termination, two dummies per end, a p-tap guard ring on VSS | P0 to P7 (leg ends), PT (termination end), OUT (node A7), VSS |
 | sw_bit0 to sw_bit7 | the switch pair of bit i (each device exactly 2^i unit widths, drawn as a few fingers no wider than the finger cap, to VREFH and to VREFL) with its break-before-make driver | D, VREFH, VREFL, LEG, VDD, VSS |
 | sw_term | the always-on unit gate of the termination leg, to VREFL | NL, PL (tied to VDD and VSS by the level above), VREFL, LEG, VDD, VSS |
+| r2r_dac8 | the block, drawn in xschem (`xschem/r2r_dac8.sch`): the ladder, sw_bit0 to sw_bit7 and sw_term. It is not laid out yet | D0 to D7, VREFH, VREFL, OUT, VDD, VSS |
 
 The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.json` for the generators and the report `doc/sizing.md`. Regenerate the report with `python -m lusgen.sizing --json build/sizing.json --report doc/sizing.md --compare`, which also runs the three second simulations. Note that every ngspice deck that holds the switches as drawn in the schematic (total width with nf fingers) must set `.option wnflag=1`, because ngspice otherwise picks the thick-oxide model bin by the total width. Every run folder that `lusgen.spice` makes also gets the kit's `set ngbehavior=hsa`, which expands the kit's subcircuits several times faster.
 
@@ -62,9 +65,10 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 |---|---|---|
 | VREF/3 ladder property, every bit, ngspice and numpy | 0.01 % on the generated netlist, 0.05 % on the extracted ladder | pytest, and `.ci/run` again on the extraction after the sign-off |
 | layout check | closed ring on VSS, exact dummy count | `.ci/run` on the unpatched layout, and the faults guard_ring_removed and end_dummy_missing |
-| break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive, every bit at tt, ss and ff. The mid-scale skew is printed against its 100 ps target at tt, which gates nothing | `.ci/run` after the extraction, and pytest |
+| break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive, every bit at tt, ss and ff. The mid-scale skew at tt must stay within its 100 ps target, and at ss and ff it is printed | `.ci/run` after the extraction, and pytest |
+| linearity bench against the nodal solve, and settling bench against the sizing's estimate, at tt, 27 C, 3.0 V | every code within 0.05 LSB, DNL and INL within 0.03 LSB, settling within 20 % | pytest (`tests/test_bench_compare.py`) |
 | sizing | the specification's limits, and a 99th percentile of the largest \|DNL\| at or below 0.5 LSB under mismatch | `make sizing`, which fails when a figure misses |
 
-The sign-off checks r2r_ladder8, sw_term and sw_bit0 to sw_bit7 in DRC, LVS and extraction, and plants four faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, and guard_ring_removed and end_dummy_missing must fail the layout check.
+The sign-off checks r2r_ladder8, sw_term and sw_bit0 to sw_bit7 in DRC, LVS and extraction, and plants four faults in copies of the tree. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) at every point of the grid and the linearity bench over 280 mismatch samples. Until the block is laid out they run on its xschem schematic, and each row stays on the pending list with its schematic figure. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, and guard_ring_removed and end_dummy_missing must fail the layout check.
 
-The design review of the plan and how each case is covered are in `doc/design_review.rst`. The measured CI time is in `doc/ci.md`.
+The design review of the plan and how each case is covered are in `doc/design_review.rst`. The measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, and the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.
