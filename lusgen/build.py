@@ -7,6 +7,7 @@ import sys
 
 from lusgen.blocks.r2r_ladder import r2r_ladder
 from lusgen.blocks.switches import finger_caps, switch_cell, switch_size, termination_cell
+from lusgen.primitives.matched_pair import pair_nfet5
 
 
 def cells(sizing):
@@ -17,6 +18,7 @@ def cells(sizing):
     built.append(termination_cell("sw_term", switch_size(switch["term"], switch["l"])))
     for bit, entry in enumerate(switch["bits"]):
         built.append(switch_cell(f"sw_bit{bit}", switch_size(entry, switch["l"]), caps))
+    built.append(pair_nfet5())
     return built
 
 
