@@ -69,6 +69,8 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 | linearity bench against the nodal solve, and settling bench against the sizing's estimate, at tt, 27 C, 3.0 V | every code within 0.05 LSB, DNL and INL within 0.03 LSB, settling within 20 % | pytest (`tests/test_bench_compare.py`) |
 | sizing | the specification's limits, and a 99th percentile of the largest \|DNL\| at or below 0.5 LSB under mismatch | `make sizing`, which fails when a figure misses |
 
-The sign-off checks r2r_ladder8, sw_term and sw_bit0 to sw_bit7 in DRC, LVS and extraction, and plants four faults in copies of the tree. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) at every point of the grid and the linearity bench over 280 mismatch samples. Until the block is laid out they run on its xschem schematic, and each row stays on the pending list with its schematic figure. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, and guard_ring_removed and end_dummy_missing must fail the layout check.
+The sign-off checks r2r_ladder8, sw_term, sw_bit0 to sw_bit7 and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. Until the block is laid out its benches run on its xschem schematic, and each row stays on the pending list with its schematic figure.
+
+The sign-off plants five faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed and end_dummy_missing must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long, must fail the dnl row.
 
 The design review of the plan and how each case is covered are in `doc/design_review.rst`. The measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, and the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.
