@@ -61,6 +61,17 @@ class Cell:
         self.subcells.append(child)
         self.drawing += [f"getcell {child.name} child 0 0 parent {um(dx)} {um(dy)}", "select clear"]
 
+    def placements(self):
+        """Origin in um of each drawn device or subcell, by the name it is identified with."""
+        found = {}
+        lines = self.magic_script().splitlines()
+        for index, line in enumerate(lines):
+            if line.startswith("identify "):
+                tokens = lines[index - 1].split()
+                found[line.split()[1]] = (float(tokens[-2].removesuffix("um")),
+                                          float(tokens[-1].removesuffix("um")))
+        return found
+
     def write(self, build="build"):
         """Write build/spice/NAME.spice and build/mag/NAME.tcl."""
         for folder in ("spice", "mag", "gds"):

@@ -27,17 +27,6 @@ def instances(cell):
     return found
 
 
-def placements(cell):
-    """Origin of each drawn unit, by the name it is identified with."""
-    found = {}
-    lines = cell.magic_script().splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith("identify "):
-            tokens = lines[index - 1].split()
-            found[line.split()[1]] = (float(tokens[-2].removesuffix("um")),
-                                      float(tokens[-1].removesuffix("um")))
-    return found
-
 
 def test_netlist_of_pair_nfet5():
     print("checking the ten unit instances of pair_nfet5: dummy, ABBAABBA, dummy")
@@ -66,7 +55,7 @@ def test_row_is_common_centroid():
     print("checking that A and B share a centroid along the row and that dummies close it")
     for fingers, dummies in ((2, 0), (4, 1), (6, 2)):
         cell = matched_pair("pair", fingers=fingers, dummies=dummies)
-        origin = placements(cell)
+        origin = cell.placements()
         names = [name for name, _ in sorted(origin.items(), key=lambda item: item[1][0])]
         active = [name[0] for name in names if not name.startswith("D")]
         assert "".join(active) == "ABBA" * (fingers // 2), names
@@ -135,7 +124,7 @@ def test_ring_encloses_the_row():
     ring = cell.subcells[0]
     assert ring.name == "pair_nfet5_ring" and ring.ports == ["VSS"]
     x0, y0, x1, y1 = ring.bounds
-    for name, (x, y) in placements(cell).items():
+    for name, (x, y) in cell.placements().items():
         assert x0 < x < x1 and y0 < y < y1, name
 
 

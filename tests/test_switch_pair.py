@@ -15,17 +15,6 @@ def fields(line):
     return dict(token.split("=") for token in line.split()[6:])
 
 
-def placements(cell):
-    """Origin of each drawn device, by the name it is identified with."""
-    found = {}
-    lines = cell.magic_script().splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith("identify "):
-            tokens = lines[index - 1].split()
-            found[line.split()[1]] = (float(tokens[-2].removesuffix("um")),
-                                      float(tokens[-1].removesuffix("um")))
-    return found
-
 
 def test_netlist_of_a_two_sided_pair():
     print("checking the devices and ports of a pair of 2 x 8 um nfet and 4 x 12.24 um pfet fingers")
@@ -70,7 +59,7 @@ def test_fingers_drawn_at_their_own_width():
 def test_two_rows_high_side_at_the_left():
     print("checking that the NMOS row lies below the PMOS row, NH and PH left of NL and PL")
     cell = switch_pair("pair", BIT)
-    origin = placements(cell)
+    origin = cell.placements()
     assert set(origin) == set(GATES)
     assert origin["NH"][1] == pytest.approx(origin["NL"][1])
     assert origin["PH"][1] == pytest.approx(origin["PL"][1])
@@ -91,7 +80,7 @@ def test_one_sided_pair_for_the_termination():
     assert cell.ports == ["NL", "PL", "VREFL", "LEG", "VDD", "VSS"]
     assert [line.split()[0] for line in cell.devices] == ["XNL", "XPL"]
     assert all("VREFH" not in line for line in cell.devices)
-    assert set(placements(cell)) == {"NL", "PL"}
+    assert set(cell.placements()) == {"NL", "PL"}
     assert set(cell.pins) == set(cell.ports)
 
 
