@@ -45,13 +45,12 @@ pair_nfet5 is `matched_pair("pair_nfet5", "nfet", w=4.0, l=1.0, fingers=4, dummi
 
 | Figure | Value | Run |
 |---|---|---|
-| drc, lvs, pex | pass | `signoff run signoff/pair_scratch.toml --only drc,lvs,pex` |
+| drc, lvs, pex | pass | the sign-off of the CI run of commit 9349bc3 (`doc/ci.md`) |
 | area | 343.74 um2 | the same run, pair_nfet5.area_um2 |
 | cell outline | 29.02 um x 11.45 um | cell.bounds |
-| extracted wiring | 28.22 fF | the same run, pair_nfet5.wiring_fF |
-| LVS | 10 devices and 6 ports match | the same run with -v |
+| sigma of offset_mv over 30 samples | 3.504 mV | the same run, stretch row pair_offset |
 
-The scratch configuration was a copy of signoff/r2r_dac8.toml with the library reduced to pair_nfet5 and the entries of the pair added. It was deleted after the runs.
+The extracted wiring (28.22 fF) and the LVS device count (10 devices and 6 ports match) come from an earlier run of a scratch configuration that held only this cell, made before the cell entered signoff/r2r_dac8.toml and deleted after it.
 
 ## Offset
 
@@ -92,29 +91,4 @@ The test passes when the 30-sample sigma is within 35 % of the hand estimate. Th
 
 ## Sign-off entries
 
-The cell, its bench and a stretch row of the offset go into signoff/r2r_dac8.toml as follows.
-
-```toml
-[[cell]]
-name = "pair_nfet5"
-ports = "A_D A_G B_D B_G S VSS"
-
-[[bench]]
-name = "pair_offset"
-deck = "benches/pair_offset.sp"
-cell = "pair_nfet5"
-
-[[spec]]
-name = "pair_offset"
-figure = "pair_offset.offset_mv"
-samples = 30
-statistic = "sigma"
-stretch = true
-unit = "mV"
-about = "gate-voltage offset of the two diode-connected halves at 10 uA each, sigma over 30 fixed-seed mismatch samples"
-cell = "pair_nfet5"
-corners = ["tt"]
-reason = "the mismatch sigma is compared with its hand estimate at the typical corner"
-```
-
-pair_nfet5 also goes into the list of cells under [library].
+The cell, its bench `pair_offset` and the stretch row of the offset are listed in signoff/r2r_dac8.toml, so every sign-off draws, checks and extracts pair_nfet5 and prints the sigma of its offset at tt.
