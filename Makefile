@@ -13,7 +13,7 @@ SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 # signed-off cells
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit))
 
-.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches time-bank-op signoff test clean
+.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches time-bank-op signoff datasheet test clean
 
 all: sizing netlists schematics layout gds
 
@@ -100,6 +100,27 @@ check-vref-third: netlists
 
 check-vref-third-extracted: extract
 	$(PYTHON) -m lusgen.checks.vref_third build/extracted/r2r_ladder8.spice --limit-pct 0.05
+
+# CACE datasheet of r2r_dac8, in an environment of its own; STANDIN=1 runs plain ngspice in place of CACE
+DATASHEET_VENV ?= .venv-cace
+DATASHEET_PYTHON ?= python3.11
+JOBS ?= 2
+STANDIN ?=
+DATASHEET_INPUTS := build/benches/tb_linearity.spice build/benches/tb_settling.spice \
+    build/benches/tb_glitch.spice build/benches/tb_multiplier.spice build/spice/r2r_dac8.spice \
+    $(foreach cell,$(CELLS),build/spice/$(cell).spice)
+
+$(DATASHEET_VENV)/stamp: cace/requirements.txt
+	$(DATASHEET_PYTHON) -m venv $(DATASHEET_VENV)
+	$(DATASHEET_VENV)/bin/pip install --quiet --requirement cace/requirements.txt
+	@touch $@
+
+# the benches and cells are built by make netlists and make schematics, which this target leaves alone
+datasheet: $(DATASHEET_VENV)/stamp
+	@for file in $(DATASHEET_INPUTS); do test -s $$file || \
+	    { echo "error: $$file is missing; run make netlists and make schematics first"; exit 1; }; done
+	PATH=$(abspath $(DATASHEET_VENV))/bin:$$PATH $(DATASHEET_VENV)/bin/python -m lusgen.datasheet \
+	    --jobs $(JOBS) $(if $(STANDIN),--standin)
 
 signoff: gds
 	signoff run $(CONFIG)

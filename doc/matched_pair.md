@@ -87,7 +87,7 @@ Each unit of 4 um by 1 um draws its own threshold shift with a sigma of 8.2 / sq
 
 ngspice 45 draws the kit's AGAUSS terms as it reads the deck, and the `set rndseed` that lusgen.spice.run_batch writes to .spiceinit does not fix those draws. Three runs of one deck gave three different values. The test's deck therefore runs one control loop in which sample k calls `setseed k` and then `mc_source`, which reads the circuit again and draws it anew. The sign-off sets `.option seed=k` for its sample k, which draws the same values.
 
-The test passes when the 30-sample sigma is within 35 % of the hand estimate. That is about 2.7 standard errors of the sigma, so an honest run passes, while a factor of 2 in either direction fails.
+The test passes when the 30-sample sigma is within 35 % of the hand estimate. That is about 2.7 standard errors of the sigma, so a run of the unchanged design passes, while a factor of 2 in either direction fails.
 
 ## Sign-off entries
 
