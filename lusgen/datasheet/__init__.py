@@ -1,0 +1,1 @@
+"""Datasheet of r2r_dac8"""
