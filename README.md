@@ -23,6 +23,7 @@ The sign-off command is `signoff` (`signoff help` describes it). Only a last lin
 | ngspice | the sizing's switch characterisation, the VREF/3 check, the driver transients and the second simulations |
 | KLayout | the kit's DRC deck, through `signoff` |
 | xschem | schematics and testbenches |
+| CACE | the datasheet, installed by `make datasheet` from `cace/requirements.txt` |
 | Python 3.11 | the package, with numpy and pytest from `requirements.txt` in `.venv` |
 
 The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than sky130A is refused.
@@ -44,6 +45,7 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | `check-benches` | the linearity bench at tt against the nodal solve of the same ladder, and the settling bench against the sizing's estimate |
 | `time-bank-op` | one operating point of the whole switch bank on one core, on the schematic and on the extracted netlists, with their transistor counts and times |
 | `signoff` | `signoff run signoff/r2r_dac8.toml` |
+| `datasheet` | the CACE datasheet `doc/datasheet.md` and its plots, from CACE 2.13 in its own environment `.venv-cace` (`JOBS=N` cores, `STANDIN=1` runs plain ngspice in place of CACE). CI does not run it |
 | `test` | the pytest suite |
 
 Nothing under `build/` is committed.
