@@ -214,7 +214,7 @@ The switch cells are the ones that the generator draws from this sizing, each wi
 
 | Cell | Units | Drawn box | Area | Transistors (fingers) |
 |---|---|---|---|---|
-| sw_bit0 | 1 | 52.96 x 15.07 um | 798 um2 | 22 |
+| sw_bit0 | 1 | 52.96 x 15.09 um | 799 um2 | 22 |
 | sw_bit1 | 2 | 52.96 x 17.10 um | 905 um2 | 22 |
 | sw_bit2 | 4 | 52.96 x 21.16 um | 1120 um2 | 22 |
 | sw_bit3 | 8 | 52.96 x 29.28 um | 1550 um2 | 22 |
@@ -223,12 +223,12 @@ The switch cells are the ones that the generator draws from this sizing, each wi
 | sw_bit6 | 64 | 64.02 x 33.27 um | 2130 um2 | 42 |
 | sw_bit7 | 128 | 76.66 x 38.07 um | 2919 um2 | 60 |
 | sw_term | 1 | 12.21 x 13.47 um | 164 um2 | 2 |
-| all switch cells |  |  | 13322 um2 | 246 |
+| all switch cells |  |  | 13324 um2 | 246 |
 
 | Part | Size | Area |
 |---|---|---|
 | resistor row | 54.3 x 279.2 um | 15167 um2 |
-| switch cells | 1 column(s) | 13322 um2 |
+| switch cells | 1 column(s) | 13324 um2 |
 | block bounding box | 146.0 x 279.2 um | 40755 um2 |
 
 The estimate is 40755 um2 in 1 switch column(s) against the limit of 60000 um2, a margin of 19245 um2. The layout replaces it.
