@@ -14,7 +14,7 @@
 | operating point of the switch bank, schematic against extracted | 19 s | |
 | total | 1,875 s | 60 min |
 
-The sign-off times are the ones that `signoff run` printed for each check, and the other steps are the differences between the step stamps that `.ci/run` prints. The pytest step is 9 s over its budget. Most of it is the sizing (about 46 s), the driver transients (34 s) and the two bench runs of the bench comparison (18 s). One run of each bench on the schematic, on one core with plain ngspice and the kit's combined library, took 6.8 s (linearity), 6.5 s (settling), 7.6 s (glitch) and 4.4 s (multiplier), loading included. Those runs were made outside CI in a scratch folder, with a wrapper deck that adds the models and cells to the xschem netlist. The benches will run on the extracted block once it is laid out, and each later change that adds cells or benches must measure this table again in the same way and replace it.
+The sign-off times are the ones that `signoff run` printed for each check, and the other steps are the differences between the step stamps that `.ci/run` prints. The pytest step is 9 s over its budget. By `pytest --durations` on two cores outside CI, most of it is the sizing (46 s), the driver transients (34 s) and the two bench runs of the bench comparison (18 s). One run of each bench on the schematic, on one core with plain ngspice and the kit's combined library, took 6.8 s (linearity), 6.5 s (settling), 7.6 s (glitch) and 4.4 s (multiplier), loading included. Those runs were made outside CI in a scratch folder, with a wrapper deck that adds the models and cells to the xschem netlist. The benches will run on the extracted block once it is laid out, and each later change that adds cells or benches must measure this table again in the same way and replace it.
 
 ## Simulation cost of the extracted switches
 
