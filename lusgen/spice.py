@@ -39,15 +39,21 @@ def logical_lines(text):
     return lines
 
 
-def run_batch(deck, folder, name="deck.cir", executable="ngspice", seed=1, error=RuntimeError):
+def run_batch(deck, folder, name="deck.cir", executable="ngspice", seed=1, error=RuntimeError,
+              init=None):
     """Run one deck in batch mode in its own folder on one thread, and return what it printed.
 
-    The output is kept in NAME.log beside the deck. A failed start or a non-zero exit raises
-    error with the last lines of the log.
+    init replaces the .spiceinit that the run folder gets, and must itself keep one thread. The
+    output is kept in NAME.log beside the deck. A failed start or a non-zero exit raises error
+    with the last lines of the log.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"{KIT_SETTINGS}\nset num_threads=1\nset rndseed={seed}\n")
+    if init is None:
+        init = f"{KIT_SETTINGS}\nset num_threads=1\nset rndseed={seed}\n"
+    if "set num_threads=1" not in init.splitlines():
+        raise error("the .spiceinit of a run must hold set num_threads=1")
+    (folder / ".spiceinit").write_text(init)
     (folder / name).write_text(deck)
     log = folder / f"{Path(name).stem}.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")

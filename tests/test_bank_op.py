@@ -45,3 +45,9 @@ def test_deck_sets_the_code():
     print("checking that the deck drives D7 high and the other bits low at code 128")
     text = bank_op.deck(["* cells"], vdd=3.3, code=128)
     assert "vd7 d7 0 3.3" in text and "vd0 d0 0 0" in text and ".option wnflag=1" in text
+
+
+def test_core_outside_the_allowed_set_fails(tmp_path):
+    print("checking that a core this process may not use fails the run")
+    with pytest.raises(bank_op.BankError, match="cannot run on core"):
+        bank_op.run("* deck\n.end\n", tmp_path, core=4096)

@@ -42,3 +42,13 @@ def test_missing_program_fails(tmp_path):
 def test_continuation_lines_join():
     print("checking that + lines join the line above and keep its number")
     assert logical_lines("X1 a b\n+ c\n* note\n") == [[1, "X1 a b c"], [3, "* note"]]
+
+
+def test_init_without_one_thread_is_refused(tmp_path):
+    print("checking that a .spiceinit without set num_threads=1 is refused, and one with it is kept")
+    program = fake(tmp_path, "echo value = 1.5")
+    with pytest.raises(RuntimeError, match="num_threads=1"):
+        run_batch("* deck\n.end\n", tmp_path / "run", "deck.cir", program, init="set ngbehavior=hsa\n")
+    run_batch("* deck\n.end\n", tmp_path / "kept", "deck.cir", program,
+              init="set ngbehavior=hsa\nset num_threads=1\n")
+    assert (tmp_path / "kept" / ".spiceinit").read_text() == "set ngbehavior=hsa\nset num_threads=1\n"

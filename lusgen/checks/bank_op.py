@@ -2,14 +2,14 @@
 
 import argparse
 import math
+import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from lusgen import kit
-from lusgen.spice import KIT_SETTINGS, logical_lines
+from lusgen.spice import logical_lines, run_batch
 
 BITS = 8
 CODE = 128
@@ -81,23 +81,15 @@ def parse(output):
 
 def run(text, folder, executable="ngspice", core=None):
     """One deck on one thread, pinned to a core when given; returns its values and seconds."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"{KIT_SETTINGS}\nset num_threads=1\n")
-    (folder / "bank.spice").write_text(text)
-    command = [executable, "-b", "bank.spice"]
     if core is not None:
-        command = ["taskset", "-c", str(core)] + command
+        # pin this process, so that ngspice inherits the core
+        try:
+            os.sched_setaffinity(0, {core})
+        except OSError as error:
+            raise BankError(f"cannot run on core {core}: {error}") from None
     start = time.monotonic()
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BankError(f"ngspice could not be started: {error}") from None
-    seconds = time.monotonic() - start
-    (folder / "bank.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BankError(f"ngspice exited with status {done.returncode}, see {folder / 'bank.out'}")
-    return parse(done.stdout), seconds
+    output = run_batch(text, folder, "bank.spice", executable, error=BankError)
+    return parse(output), time.monotonic() - start
 
 
 def main(argv=None):

@@ -11,6 +11,7 @@ import numpy as np
 from lusgen import kit, linearity, nodal
 from lusgen.benches import settling as settling_bench
 from lusgen.benches.data import BenchError, read_wrdata
+from lusgen.benches.deck import with_cells
 from lusgen.spice import run_batch
 
 POINT = {"corner": "tt", "process": "tt", "temp": 27.0, "vdd": 3.0}
@@ -27,21 +28,9 @@ class CompareError(RuntimeError):
 
 def wrapper(bench, spice, point=POINT):
     """The bench deck with the models, supply, temperature and cells that the sign-off supplies."""
-    bench = Path(bench)
-    if not bench.is_file():
-        raise CompareError(f"{bench} is missing; run make schematics first")
-    lines = bench.read_text().splitlines()
-    if not lines:
-        raise CompareError(f"{bench} is empty")
-    cells = []
-    for name in CELLS:
-        path = Path(spice) / f"{name}.spice"
-        if not path.is_file():
-            raise CompareError(f"{path} is missing; run make netlists and make schematics first")
-        cells.append(f".include {path.resolve()}")
-    head = [lines[0], f".lib {kit.spice_library()} {point['process']}", ".option wnflag=1",
-            f".param vdd={point['vdd']:g}", f".temp {point['temp']:g}", *cells]
-    return "\n".join(head + lines[1:]) + "\n"
+    head = [f".lib {kit.spice_library()} {point['process']}", ".option wnflag=1",
+            f".param vdd={point['vdd']:g}", f".temp {point['temp']:g}"]
+    return with_cells(bench, head, spice, CELLS, CompareError)
 
 
 def read_sizing(path):

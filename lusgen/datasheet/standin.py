@@ -1,7 +1,5 @@
 """Plain ngspice stand-in for CACE"""
 
-import os
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
@@ -14,6 +12,8 @@ from lusgen.datasheet.spec import (BLOCK, ROOT, DatasheetError, corner, paramete
                                    relative)
 from lusgen.datasheet.summary import new_summary
 from lusgen.datasheet.templates import CELLS
+from lusgen.benches.deck import with_cells
+from lusgen.spice import run_batch
 
 FOLDER = Path("build") / "datasheet" / "standin"
 BENCHES = Path("build") / "benches"
@@ -23,35 +23,19 @@ SPICEINIT = ROOT / "cace" / "spiceinit"
 
 def deck(bench, limits, point, seed=None, benches=BENCHES, spice=SPICE):
     """The xschem deck of a bench with the lines that CACE's template adds, filled in."""
-    path = ROOT / benches / f"tb_{bench}.spice"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; run make schematics first")
-    lines = path.read_text().splitlines()
     place = corner(limits, point["corner"])
     head = [f"* stand-in run of tb_{bench} at {point_label(point)}", *library_lines(place, seed is not None)]
     head.append(f".option seed={seed} wnflag=1" if seed is not None else ".option wnflag=1")
     head += [f".temp {point['temp']:g}", f".param vdd={point['vdd']:g}"]
-    for cell in [BLOCK, *CELLS]:
-        cell_path = ROOT / spice / f"{cell}.spice"
-        if not cell_path.is_file():
-            raise DatasheetError(f"{cell_path} is missing; run make netlists and make schematics first")
-        head.append(f".include {cell_path}")
-    return "\n".join(lines[:1] + head + lines[1:]) + "\n"
+    return with_cells(ROOT / benches / f"tb_{bench}.spice", head, ROOT / spice, [BLOCK, *CELLS],
+                      DatasheetError)
 
 
 def run_deck(task):
     """Run one deck in its folder with the datasheet's ngspice setup, one thread."""
     folder = Path(task["folder"])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     name = f"tb_{task['bench']}.spice"
-    (folder / name).write_text(task["deck"])
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                          env=environment, stdin=subprocess.DEVNULL)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise DatasheetError(f"ngspice exited with status {done.returncode} on {folder / name}")
+    run_batch(task["deck"], folder, name, error=DatasheetError, init=SPICEINIT.read_text())
     return post_script(task["bench"], folder, task["vdd"])
 
 
