@@ -81,3 +81,18 @@ def test_benches_against_the_models(tmp_path, capsys):
     with capsys.disabled():
         print("\n" + output)
     assert status == 0 and output.strip().endswith("PASS")
+
+
+def test_figures_just_past_their_limit():
+    print("checking DNL figures 0.029 and 0.031 LSB apart, each transfer the larger in turn")
+    base = ideal()
+    step = float((base[-1] - base[0]) / 255)
+    for gap, agrees in ((0.029, True), (0.031, False)):
+        wider = base.copy()
+        wider[100:] += (0.1 + gap) * step
+        narrower = base.copy()
+        narrower[100:] += 0.1 * step
+        for first, second in ((wider, narrower), (narrower, wider)):
+            rows = {row["figure"]: row for row in compare.compare_figures(first, second)}
+            print(f"  gap {gap}: bench {rows['dnl_max_lsb']['bench']:.4f}, nodal {rows['dnl_max_lsb']['model']:.4f}")
+            assert rows["dnl_max_lsb"]["agrees"] == agrees
