@@ -5,21 +5,14 @@ import json
 import os
 import sys
 
-from lusgen.blocks.r2r_ladder import r2r_ladder
-from lusgen.blocks.switches import finger_caps, switch_cell, switch_size, termination_cell
+from lusgen.blocks.r2r_dac import r2r_dac, resistance_view
 from lusgen.primitives.matched_pair import pair_nfet5
 
 
 def cells(sizing):
-    bits = sizing["bits"]
-    switch = sizing["switch"]
-    caps = finger_caps(sizing)
-    built = [r2r_ladder(bits, sizing["resistor"])]
-    built.append(termination_cell("sw_term", switch_size(switch["term"], switch["l"])))
-    for bit, entry in enumerate(switch["bits"]):
-        built.append(switch_cell(f"sw_bit{bit}", switch_size(entry, switch["l"]), caps))
-    built.append(pair_nfet5())
-    return built
+    """The block with its resistance view, each cell that it is built from, and the matched pair."""
+    block = r2r_dac(sizing["bits"], sizing)
+    return [block.ladder, block.term] + block.switches + [pair_nfet5(), block, resistance_view(block)]
 
 
 def drawing_order(cell_list):

@@ -17,13 +17,16 @@ class Cell:
         self.drawing = []
         self.subcells = []
         self.pins = {}
+        self.taps = {}
         self.bounds = None
+        self.spice_folder = "spice"
+        self.netlist_children = True
 
     def subckt(self):
         """This cell's subcircuit, after those of the subcells that its devices use."""
         lines = []
         for child in self.subcells:
-            if child.devices:
+            if child.devices and self.netlist_children:
                 lines += child.subckt()
         lines.append(f".subckt {self.name} {' '.join(self.ports)}")
         lines.extend(self.devices)
@@ -56,10 +59,15 @@ class Cell:
         ]
         return "\n".join(lines) + "\n"
 
-    def place(self, child, dx=0.0, dy=0.0):
-        """Place child with its origin at (dx, dy) of this cell."""
+    def place(self, child, dx=0.0, dy=0.0, mirror=False):
+        """Place child with its origin at (dx, dy) of this cell, mirrored left to right if asked.
+
+        A mirrored child's point (x, y) lands at (dx - x, dy + y).
+        """
         self.subcells.append(child)
-        self.drawing += [f"getcell {child.name} child 0 0 parent {um(dx)} {um(dy)}", "select clear"]
+        orientation = " h" if mirror else ""
+        self.drawing += [f"getcell {child.name}{orientation} child 0 0 parent {um(dx)} {um(dy)}",
+                         "select clear"]
 
     def placements(self):
         """Origin in um of each drawn device or subcell, by the name it is identified with."""
@@ -73,10 +81,10 @@ class Cell:
         return found
 
     def write(self, build="build"):
-        """Write build/spice/NAME.spice and build/mag/NAME.tcl."""
-        for folder in ("spice", "mag", "gds"):
+        """Write build/SPICE_FOLDER/NAME.spice and build/mag/NAME.tcl."""
+        for folder in (self.spice_folder, "mag", "gds"):
             os.makedirs(os.path.join(build, folder), exist_ok=True)
-        spice_path = os.path.join(build, "spice", f"{self.name}.spice")
+        spice_path = os.path.join(build, self.spice_folder, f"{self.name}.spice")
         with open(spice_path, "w") as handle:
             handle.write(self.spice())
         tcl_path = os.path.join(build, "mag", f"{self.name}.tcl")

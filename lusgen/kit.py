@@ -30,6 +30,10 @@ MAGIC = {
     "nwell": "nwell",
     "metal3": "metal3",
     "via2": "via2",
+    "metal4": "metal4",
+    "via3": "via3",
+    "metal5": "metal5",
+    "via4": "via4",
 }
 
 # GDS layer and datatype
@@ -67,7 +71,14 @@ RULES = {
     "via1_size": 0.15,
     "via1_metal_enclosure": 0.085,
     "tap_width": 0.29,
+    "metal3_spacing": 0.3,         # met3.2
+    "metal4_spacing": 0.3,         # met4.2
+    "metal5_width": 1.6,           # met5.1
+    "metal5_spacing": 1.6,         # met5.2
 }
+
+# smallest contact of each via in Magic's tech file, the cut with its metal enclosure
+MAGIC_CONTACT_UM = {"via1": 0.26, "via2": 0.28, "via3": 0.32, "via4": 1.18}
 
 # geometry of the kit's resistor generator: head height beyond the body, each end
 RESISTOR_HEAD_UM = 2.16

@@ -105,6 +105,7 @@ def switch_cell(name, size, caps, sides=("H", "L"), generator=GENERATOR):
         cell.drawing += paint(kit.MAGIC["metal1"], x0, start_y - JOG / 2, riser + COLUMN_WIDTH,
                               start_y + JOG / 2)
         cell.drawing += paint(kit.MAGIC["metal1"], riser, end_y - JOG / 2, tx1, end_y + JOG / 2)
+        cell.taps[net] = (riser + COLUMN_WIDTH / 2, min(start_y, end_y), max(start_y, end_y))
         for y in (start_y, end_y):
             cell.drawing += via_at("via1", riser + COLUMN_WIDTH / 2, y)
             cell.drawing += paint(kit.MAGIC["metal2"], riser, y - JOG / 2, riser + COLUMN_WIDTH,

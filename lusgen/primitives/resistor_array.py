@@ -138,6 +138,7 @@ def resistor_array(name, units, ports, device="res_high_po", width=1.41, length=
                 at = left if left == edge_left else right - geometry.port_overhang
                 cell.drawing += label(net, kit.MAGIC["metal2"], at, y0, at + geometry.port_overhang,
                                       y1, port=ports.index(net) + 1)
+                cell.pins[net] = ("metal2", at, y0, at + geometry.port_overhang, y1)
             else:
                 cell.drawing += label(net, kit.MAGIC["metal2"], left, y0, right, y1)
 
@@ -157,5 +158,6 @@ def resistor_array(name, units, ports, device="res_high_po", width=1.41, length=
         ground_box = (ring_x0 - ring_width, ring_y0, ring_x0, ring_y1)
         cell.drawing += paint(kit.MAGIC["metal1"], *ground_box)
         cell.drawing += label(ground, kit.MAGIC["metal1"], *ground_box, port=ports.index(ground) + 1)
+        cell.pins[ground] = ("metal1",) + ground_box
     cell.bounds = (edge_left, ring_y0 - ring_width, edge_right, ring_y1 + ring_width)
     return cell
