@@ -288,3 +288,48 @@ def test_garbled_sizing_fails(built, tmp_path, capsys, text, message):
     assert status == 2
     assert message in output
     assert output.strip().splitlines()[-1] == "FAIL"
+
+
+BUILT_BLOCK = ROOT / "build" / "gds" / "r2r_dac8.gds"
+
+
+@pytest.fixture
+def block(built):
+    if not BUILT_BLOCK.is_file():
+        pytest.fail(f"{BUILT_BLOCK} is missing, so run `make layout` first")
+    return BUILT_BLOCK, built[1]
+
+
+def test_built_block_passes(block, capsys):
+    gds, sizing = block
+    print("checking that the assembled r2r_dac8 passes both items")
+    status, output = run(gds, sizing, capsys)
+    assert status == 0
+    assert "cell r2r_dac8: 29 resistor bodies" in output
+    assert "ok: 29 resistor bodies inside" in output
+    assert output.count("dummies on VSS\n") == 2
+
+
+# the block holds the ladder mirrored, so the ladder's first strip ends the block's row at the right
+@pytest.mark.parametrize("pick, side", [(0, "right"), (-1, "left")])
+def test_block_outer_dummy_missing_fails(block, tmp_path, capsys, pick, side):
+    gds, sizing = block
+    print(f"checking that the block fails with the outermost dummy removed at its {side} end")
+    path = without_strips(gds, tmp_path, [pick], "r2r_dac8.gds")
+    status, output = run(path, sizing, capsys)
+    assert status == 1
+    assert f"end dummy: {side} end of row 1" in output and "has 1 dummy on VSS, expected 2" in output
+    assert output.strip().splitlines()[-1] == "FAIL"
+
+
+def test_block_ring_removed_fails(block, tmp_path, capsys):
+    gds, sizing = block
+    print("checking that the block fails with the ladder's guard ring removed")
+    target = load(gds)
+    target.prune_cell(target.cell(RING).cell_index(), -1)
+    path = tmp_path / "r2r_dac8.gds"
+    target.write(str(path))
+    status, output = run(path, sizing, capsys)
+    assert status == 1
+    assert "guard ring: 29 of 29 resistor bodies lie in no hole of a closed p-tap ring" in output
+    assert output.strip().splitlines()[-1] == "FAIL"
