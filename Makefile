@@ -11,9 +11,9 @@ SOURCES := $(shell find lusgen -name '*.py')
 SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 
 # signed-off cells
-CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit))
+CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit)) r2r_dac8 r2r_dac8_rc
 
-.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches time-bank-op signoff datasheet test clean
+.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches time-bank-op wires signoff datasheet test clean
 
 all: sizing netlists schematics layout gds
 
@@ -38,6 +38,8 @@ build/netlists.stamp: build/sizing.json $(SOURCES)
 XSCHEM := xschem -x -q -n -s --rcfile xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 SHEETS := r2r_dac8 tb_linearity tb_settling tb_glitch tb_multiplier
+# benches of the block's resistance view, the xschem benches with r2r_dac8_rc as the device
+RC_BENCHES := linearity settling
 
 # xschem writes no netlist when HOME has no .xschem folder, so it gets a home of its own.
 # A missing symbol shows in the netlist as IS MISSING and an unlabelled pin as a net numbered by xschem.
@@ -62,6 +64,12 @@ schematics:
 	        echo "error: $$netlist has a missing symbol or an unlabelled pin"; exit 1; fi; \
 	    mv $$netlist $$folder/$$sheet.spice; \
 	done
+	@for bench in $(RC_BENCHES); do \
+	    deck=build/benches/tb_$$bench.spice rc=build/benches/tb_$${bench}_rc.spice; \
+	    sed 's/ r2r_dac8$$/ r2r_dac8_rc/' $$deck > $$rc; \
+	    test "$$(grep -c ' r2r_dac8_rc$$' $$rc)" = 1 || { echo "error: $$deck has no one instance of r2r_dac8"; exit 1; }; \
+	    echo "wrote $$rc"; \
+	done
 
 # Magic goes on with exit status 0 after a Tcl error, so each log and output is checked
 layout: build/layout.stamp
@@ -83,8 +91,10 @@ gds: layout
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
+# the ladder alone and as assembled in the block, where it sits mirrored
 check-layout: gds sizing
 	$(PYTHON) -m lusgen.checks.layout build/gds/r2r_ladder8.gds --sizing build/sizing.json
+	$(PYTHON) -m lusgen.checks.layout build/gds/r2r_dac8.gds --sizing build/sizing.json
 
 check-switch-timing: extract
 	$(PYTHON) -m lusgen.checks.switch_timing --extracted build/extracted
@@ -94,6 +104,11 @@ check-benches: sizing netlists schematics
 
 time-bank-op: extract
 	$(PYTHON) -m lusgen.checks.bank_op --schematic build/spice --extracted build/extracted
+
+# largest wire resistance of each leg and rail, from the block's resistance view
+wires: extract sizing
+	$(PYTHON) -m lusgen.checks.wires build/extracted/r2r_dac8_rc.spice --subckt r2r_dac8_rc --instance xblock \
+	    --sizing build/sizing.json --markdown build/wires.md
 
 check-vref-third: netlists
 	$(PYTHON) -m lusgen.checks.vref_third build/spice/r2r_ladder8.spice --limit-pct 0.01
