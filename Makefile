@@ -88,8 +88,15 @@ build/layout.stamp: build/netlists.stamp
 
 gds: layout
 
-extract: gds
+# the later checks share one extraction, redone when a layout or the xschem netlist changes
+extract: build/extract.stamp
+
+build/extract.stamp: build/layout.stamp build/spice/r2r_dac8.spice
 	signoff extract $(CONFIG) $(CELLS)
+	@touch $@
+
+build/spice/r2r_dac8.spice:
+	@echo "error: $@ is missing; run make schematics first"; exit 1
 
 # the ladder alone and as assembled in the block, where it sits mirrored
 check-layout: gds sizing

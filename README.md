@@ -38,11 +38,12 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | `schematics` | the xschem symbols and schematics in `xschem/`, typed out by `lusgen.views.xschem` and checked against the committed ones, then xschem's netlists `build/spice/r2r_dac8.spice` and `build/benches/tb_NAME.spice` |
 | `layout`, `gds` | `build/mag/CELL.mag` and `build/gds/CELL.gds` through Magic |
 | `extract` | `build/extracted/CELL.spice` through `signoff extract` |
-| `check-layout` | the layout check: a closed p-tap ring on VSS around every resistor body, and exactly the configured number of unit-size dummies at each end of every row |
+| `check-layout` | the layout check on r2r_ladder8 and on the assembled r2r_dac8: a closed p-tap ring on VSS around every resistor body, and exactly the configured number of unit-size dummies at each end of every row |
 | `check-vref-third` | the VREF/3 ladder check on the generated netlist |
 | `check-vref-third-extracted` | the same check on the extracted ladder |
 | `check-switch-timing` | the break-before-make gap, shoot-through current, D-to-LEG delay and mid-scale skew of the extracted switch cells at tt, ss and ff |
 | `check-benches` | the linearity bench at tt against the nodal solve of the same ladder, and the settling bench against the sizing's estimate |
+| `wires` | `build/wires.md`, the largest wire resistance of each leg and rail of r2r_dac8, from the extraction of its resistance view r2r_dac8_rc |
 | `time-bank-op` | one operating point of the whole switch bank on one core, on the schematic and on the extracted netlists, with their transistor counts and times |
 | `signoff` | `signoff run signoff/r2r_dac8.toml` |
 | `datasheet` | the CACE datasheet `doc/datasheet.md` and its plots, from CACE 2.13 in its own environment `.venv-cace` (`JOBS=N` cores, `STANDIN=1` runs plain ngspice in place of CACE). CI does not run it |
@@ -57,7 +58,8 @@ Nothing under `build/` is committed.
 | r2r_ladder8 | 7 R rungs, eight 2R legs of two units each, the 2R termination, two dummies per end, a p-tap guard ring on VSS | P0 to P7 (leg ends), PT (termination end), OUT (node A7), VSS |
 | sw_bit0 to sw_bit7 | the switch pair of bit i (each device exactly 2^i unit widths, drawn as a few fingers no wider than the finger cap, to VREFH and to VREFL) with its break-before-make driver | D, VREFH, VREFL, LEG, VDD, VSS |
 | sw_term | the always-on unit gate of the termination leg, to VREFL | NL, PL (tied to VDD and VSS by the level above), VREFL, LEG, VDD, VSS |
-| r2r_dac8 | the block, drawn in xschem (`xschem/r2r_dac8.sch`): the ladder, sw_bit0 to sw_bit7 and sw_term. It is not laid out yet | D0 to D7, VREFH, VREFL, OUT, VDD, VSS |
+| r2r_dac8 | the block, drawn in xschem (`xschem/r2r_dac8.sch`) and laid out by `lusgen.blocks.r2r_dac`: the switch column at the left, the mirrored ladder at the right, 44,088 um2 (`doc/layout.md`) | D0 to D7, VREFH, VREFL, OUT, VDD, VSS |
+| r2r_dac8_rc | r2r_dac8 placed alone, whose extraction keeps the wire resistance | as r2r_dac8 |
 
 The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.json` for the generators and the report `doc/sizing.md`. Regenerate the report with `python -m lusgen.sizing --json build/sizing.json --report doc/sizing.md --compare`, which also runs the three second simulations. Note that every ngspice deck that holds the switches as drawn in the schematic (total width with nf fingers) must set `.option wnflag=1`, because ngspice otherwise picks the thick-oxide model bin by the total width. Every run folder that `lusgen.spice` makes also gets the kit's `set ngbehavior=hsa`, which expands the kit's subcircuits several times faster.
 
@@ -69,10 +71,11 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 | layout check | closed ring on VSS, exact dummy count | `.ci/run` on the unpatched layout, and the faults guard_ring_removed and end_dummy_missing |
 | break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive, every bit at tt, ss and ff. The mid-scale skew at tt must stay within its 100 ps target, and at ss and ff it is printed | `.ci/run` after the extraction, and pytest |
 | linearity bench against the nodal solve, and settling bench against the sizing's estimate, at tt, 27 C, 3.0 V | every code within 0.05 LSB, DNL and INL within 0.03 LSB, settling within 20 % | pytest (`tests/test_bench_compare.py`) |
+| wire resistance of each leg and rail of the extracted block | none, a table against 2R | `.ci/run` after the sign-off (`make wires`), and pytest on hand-calculated cases and one ngspice comparison |
 | sizing | the specification's limits, and a 99th percentile of the largest \|DNL\| at or below 0.5 LSB under mismatch | `make sizing`, which fails when a figure misses |
 
-The sign-off checks r2r_ladder8, sw_term, sw_bit0 to sw_bit7 and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. Until the block is laid out its benches run on its xschem schematic, and each row stays on the pending list with its schematic figure.
+The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_bit7 and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) on the block's extraction at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. That extraction holds the capacitance of the wiring but not its resistance, because a linearity run with the wire resistance takes more than 10 times as long (`doc/layout.md`). The resistance view r2r_dac8_rc runs the linearity and settling benches at tt, 27 C and 3.0 V as stretch rows.
 
-The sign-off plants five faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed and end_dummy_missing must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long, must fail the dnl row.
+The sign-off plants five faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed and end_dummy_missing must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block.
 
-The design review of the plan and how each case is covered are in `doc/design_review.rst`. The measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, and the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.
+The design review of the plan and how each case is covered are in `doc/design_review.rst`. The layout of the block is described in `doc/layout.md`, the measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, and the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.

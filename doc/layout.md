@@ -1,0 +1,90 @@
+# r2r_dac8 layout
+
+r2r_dac8 is laid out whole by `lusgen.blocks.r2r_dac`, which takes the number of bits and the sizing and returns the assembled cell. It places one switch cell per bit and the termination switch in a column at the left, and the ladder r2r_ladder8, mirrored so that its ports face the switches, at the right. `make layout` draws it with Magic, and the sign-off holds it to DRC, LVS against the xschem netlist of `xschem/r2r_dac8.sch`, and extraction.
+
+![r2r_dac8](layout.png)
+
+The block is 151.2 um wide and 291.6 um tall, 44,088 um2 in the sign-off's figure r2r_dac8.area_um2. The target is 45,000 um2 and the row's limit is 60,000 um2.
+
+## Pins
+
+| Pin | Metal | Where |
+|---|---|---|
+| D0 to D7 | metal 1 | left edge, each at its switch cell |
+| OUT | metal 2 | right edge, at the bottom of the ladder |
+| VREFH | metal 5 | bottom edge |
+| VREFL | metal 4 | bottom edge |
+| VDD | metal 5 | bottom edge |
+| VSS | metal 4 | bottom edge |
+
+The reference and supply pins sit at the bottom edge, beside sw_bit7, so that the MSB has the shortest reference path.
+
+## Floorplan
+
+The ladder brings the legs of the even bits and the termination out at its top, and those of the odd bits at its bottom. So the column holds sw_bit6, sw_bit4, sw_bit2, sw_bit0 and sw_term from the top down, and sw_bit7, sw_bit5, sw_bit3 and sw_bit1 from the bottom up. The two largest bits sit next to their ports. The switch cells are aligned on their VREFH straps, so one straight rail reaches every strap, even when a wider driver (bits 8 and 9 of a 10-bit block) pushes its pair to the right.
+
+Each leg leaves its switch cell on metal 3, runs along a metal 4 track in the channel between the column and the ladder, and enters its ladder port on metal 3. A track above the middle of the column and a track below it share one x, so five tracks serve nine legs. The legs of bits 4 to 7 are 2 um wide and the others 1 um. Every via on a leg or a reference path is an array.
+
+VREFH runs up the column on a 2.4 um metal 5 rail over the straps, and VREFL on a 3.2 um metal 4 rail beside the column. VDD (metal 5) and VSS (metal 4) run beside VREFH, and each switch cell reaches them from the metal 3 risers between its driver and its pair. VSS joins the ladder's guard ring at its top and bottom corners on metal 5. The gates of sw_term are tied here, NL to VDD and PL to VSS.
+
+The same generator builds other widths. The tests write the 6-bit and 10-bit netlists and hold each ladder to the VREF/3 check, and check the floorplan of the 8-bit and 10-bit cells.
+
+## Wire resistance
+
+The resistance view r2r_dac8_rc is the block placed alone in a cell of its own, extracted with `parasitics = "rc"`. `make wires` reads its extraction and gives the largest wire resistance of each leg (from the ladder unit to the switch transistors, the fingers taken together) and of each rail (from the pin to each bit's transistors, the largest over the bits). The table below was made by `make wires` on commit 366a52d.
+
+| Leg or rail | Largest wire resistance (ohm) | Where | Share of 2R (ppm) |
+|---|--:|---|--:|
+| P0 | 83.7 | ladder end | 738 |
+| P1 | 38.5 | ladder end | 340 |
+| P2 | 57.5 | ladder end | 507 |
+| P3 | 29.3 | ladder end | 258 |
+| P4 | 26.1 | ladder end | 230 |
+| P5 | 15.3 | ladder end | 135 |
+| P6 | 22.8 | ladder end | 201 |
+| P7 | 12.8 | ladder end | 113 |
+| PT | 142.8 | ladder end | 1,259 |
+| VREFH | 121.4 | bit 0 | 1,071 |
+| VREFL | 121.9 | bit 0 | 1,075 |
+| OUT | 16.3 | ladder end | 144 |
+
+2R is 113.4 kohm at tt and 27 C. Note that most of each figure lies inside the cells: the contacts to the source and drain of the switch fingers, the switch cell's own straps, and the ladder's metal 2 tracks. The path from VREFH to bit 7 is 5.2 ohm and to bit 6 9.4 ohm. A leg's error weighs about 2^i times its share of 2R in the DNL, so the figures that matter are those of the MSBs, and the small bits' large figures weigh little.
+
+## What the wire resistance does
+
+The linearity and settling benches run on the resistance view at tt, 27 C and 3.0 V in every sign-off, as stretch rows. The table compares them with the block's extraction without wire resistance, from the sign-off of commit 366a52d.
+
+| Figure | With wire resistance | Capacitance only |
+|---|--:|--:|
+| DNL (LSB) | 0.0105 at code 7 | 0.0030 |
+| INL (LSB) | 0.0196 at code 201 | 0.0053 |
+| VREF current (uA) | 52.01 | 52.13 |
+| settling (us) | 0.743 | 0.742 |
+
+The wiring adds about 0.008 LSB of DNL and 0.015 LSB of INL, against a limit of 0.5 LSB. An earlier draw of the routing, with single-cut vias and 1 um legs everywhere and the reference pins at the top, gave a DNL of 0.0225 LSB at code 127 in the same run. The MSB legs and their reference feeds were widened and given via arrays for that reason. The rest of the error comes from inside the switch cells and the ladder, which this routing does not change.
+
+## Why the rows run on the extraction with capacitance only
+
+The binding rows (DNL, INL, monotonic, settling and VREF current at the 42 points of the grid and over the 280 mismatch samples) run on the block's extraction with capacitance only, and the resistance view runs at the typical point. With wire resistance, one run takes more than 10 times as long.
+
+| Netlist of the block | Wire resistors | Capacitors | Linearity run | Settling run |
+|---|--:|--:|--:|--:|
+| extraction with capacitance only (r2r_dac8) | 0 | 697 | 4.4 s | 6.7 s |
+| extraction with wire resistance (r2r_dac8_rc) | 7,473 | 2,195 | 57.5 s | 93.2 s |
+
+Each time is one run at tt, 27 C and 3.0 V on one core, with plain ngspice on the deck, netlist and start-up file of the sign-off in the CI run of commit 366a52d, repeated outside CI. In that CI run, on its two busy cores, the same linearity run of the resistance view took 102 s.
+
+The cost comes from VDD and VSS, which hold 6,320 of the 7,473 resistors. Magic extracts the resistance of the wells and the guard rings between every device's source and body, and the sign-off's reduction of the network keeps them as dense meshes among those terminals. At 57.5 s a run, the 322 linearity runs of the sign-off alone would take 2.6 hours on the 2 cores of CI. Trials on the first draw of the routing, outside CI, show where the time goes and that neither the solver nor the supply layout would bring it inside the budget. There, by ngspice's own count, each code step of the linearity sweep took about 24 Newton iterations on the schematic and on the extraction alike, and each iteration factored a matrix about 100 times as costly on the extraction. A linearity run took 117 s, merging the VDD and VSS nodes of the same netlist brought it to 22.7 s, and dropping the kit's `ngbehavior=hsa` and using the KLU solver together brought it to 45 s.
+
+This is a departure from the plan, which asks for every row on the extraction with wire resistance.
+
+## Checks on the layout
+
+| Check | What it holds | Runs in |
+|---|---|---|
+| drc | zero errors in the kit's KLayout deck and Magic's full rules, for r2r_dac8 and r2r_dac8_rc | the sign-off |
+| lvs | r2r_dac8 against the xschem netlist, with pins and device sizes, no black box | the sign-off |
+| pex | the two extractions that the benches simulate | the sign-off |
+| layout check | a closed p-tap ring on VSS around every resistor body, and two unit-size dummies at each end of the row, on r2r_ladder8 and on the assembled r2r_dac8 | `make check-layout` in `.ci/run`, and the faults guard_ring_removed and end_dummy_missing |
+| VREF/3 | the extracted ladder within 0.05 % | `.ci/run` after the sign-off |
+| wire resistance | the table above | `make wires` in `.ci/run` |
