@@ -10,6 +10,8 @@ import pytest
 from lusgen import kit, spice
 from lusgen.checks import vref_third
 
+from cli_output import run_main
+
 ROOT = Path(__file__).resolve().parents[1]
 GENERATED = ROOT / "build" / "spice" / "r2r_ladder8.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "r2r_ladder8.spice"
@@ -30,11 +32,7 @@ def generated():
 
 
 def run_cli(capsys, *argv):
-    code = vref_third.main([str(arg) for arg in argv])
-    output = capsys.readouterr().out
-    with capsys.disabled():
-        print(output, end="")
-    return code, output
+    return run_main(capsys, vref_third.main, *argv)
 
 
 def rows(output):

@@ -11,6 +11,8 @@ import pytest
 from lusgen.checks import wires
 from lusgen.spice import run_batch
 
+from cli_output import run_main
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 P7_NETWORK = ROOT / "tests" / "fixtures" / "wires_p7_network.spice"
@@ -42,11 +44,7 @@ def sizing(tmp_path):
 
 
 def run_cli(capsys, *argv):
-    code = wires.main([str(arg) for arg in argv])
-    output = capsys.readouterr().out
-    with capsys.disabled():
-        print(output, end="")
-    return code, output
+    return run_main(capsys, wires.main, *argv)
 
 
 def rows(output):

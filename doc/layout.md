@@ -48,7 +48,9 @@ The resistance view r2r_dac8_rc is the block placed alone in a cell of its own, 
 | VREFL | 121.9 | bit 0 | 1,075 |
 | OUT | 16.3 | ladder end | 144 |
 
-2R is 113.4 kohm at tt and 27 C. Note that most of each figure lies inside the cells: the contacts to the source and drain of the switch fingers, the switch cell's own straps, and the ladder's metal 2 tracks. The path from VREFH to bit 7 is 5.2 ohm and to bit 6 9.4 ohm. A leg's error weighs about 2^i times its share of 2R in the DNL, so the figures that matter are those of the MSBs, and the small bits' large figures weigh little.
+2R is 113.4 kohm at tt and 27 C. The path from VREFH to bit 7 is 5.2 ohm and to bit 6 9.4 ohm. By a hand count of the block's own wires and via arrays on P7 (0.16 ohm out of the switch cell, 0.38 ohm of track, 0.47 ohm into the port and 1.05 ohm of vias), the routing makes about 2 ohm of its 12.8 ohm. The rest lies inside the ladder (its metal 2 port track) and inside the switch cell (its strap and the contacts to the fingers).
+
+A leg's error weighs about 2^i times its share of 2R in the DNL, so the figures that matter are those of the MSBs. Note that the binary scaling of the switches cancels a leg resistance only where it falls by half from each bit to the next. The wiring does not, so the small bits' legs come out short against bit 7's, and that is where the largest DNL of the resistance view falls (code 7 to 8, below).
 
 ## What the wire resistance does
 
