@@ -76,7 +76,7 @@ The binding rows (DNL, INL, monotonic, settling and VREF current at the 42 point
 
 Each time is one run at tt, 27 C and 3.0 V on one core, with plain ngspice on the deck, netlist and start-up file of the sign-off in the CI run of commit 366a52d, repeated outside CI. In that CI run, on its two busy cores, the same linearity run of the resistance view took 102 s.
 
-The cost comes from VDD and VSS, which hold 6,320 of the 7,473 resistors. Magic extracts the resistance of the wells and the guard rings between every device's source and body, and the sign-off's reduction of the network keeps them as dense meshes among those terminals. At 57.5 s a run, the 322 linearity runs of the sign-off alone would take 2.6 hours on the 2 cores of CI. Trials on the first draw of the routing, outside CI, show where the time goes and that neither the solver nor the supply layout would bring it inside the budget. There, by ngspice's own count, each code step of the linearity sweep took about 24 Newton iterations on the schematic and on the extraction alike, and each iteration factored a matrix about 100 times as costly on the extraction. A linearity run took 117 s, merging the VDD and VSS nodes of the same netlist brought it to 22.7 s, and dropping the kit's `ngbehavior=hsa` and using the KLU solver together brought it to 45 s.
+The cost comes from VDD and VSS, which hold 6,320 of the 7,473 resistors. Magic's network on those nets joins every device's source and body through the guard rings and the wells, and the sign-off's reduction of the network leaves it as a dense mesh among those terminals. One driver alone, extracted the same way outside CI, gave 461 resistors on VDD and VSS for its 18 transistors. At 57.5 s a run, the 322 linearity runs of the sign-off alone would take 2.6 hours on the 2 cores of CI. Trials on the first draw of the routing, outside CI, show where the time goes and that neither the solver nor the supply layout would bring it inside the budget. There, by ngspice's own count and without the kit's `ngbehavior=hsa`, each code step of the linearity sweep took about 24 Newton iterations on the schematic and on the extraction alike. With the setting, each iteration factored a matrix about 100 times as costly on the extraction as on the schematic. A linearity run took 117 s, merging the VDD and VSS nodes of the same netlist brought it to 22.7 s, and dropping the kit's `ngbehavior=hsa` and using the KLU solver together brought it to 45 s.
 
 This is a departure from the plan, which asks for every row on the extraction with wire resistance.
 
