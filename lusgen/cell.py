@@ -69,6 +69,14 @@ class Cell:
         self.drawing += [f"getcell {child.name}{orientation} child 0 0 parent {um(dx)} {um(dy)}",
                          "select clear"]
 
+    @staticmethod
+    def placed_pin(pin, dx, dy, mirror=False):
+        """A child's pin box (layer, x0, y0, x1, y1) as place() puts it in this cell."""
+        layer, x0, y0, x1, y1 = pin
+        if mirror:
+            return layer, dx - x1, y0 + dy, dx - x0, y1 + dy
+        return layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy
+
     def placements(self):
         """Origin in um of each drawn device or subcell, by the name it is identified with."""
         found = {}

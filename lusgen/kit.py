@@ -77,9 +77,6 @@ RULES = {
     "metal5_spacing": 1.6,         # met5.2
 }
 
-# smallest contact of each via in Magic's tech file, the cut with its metal enclosure
-MAGIC_CONTACT_UM = {"via1": 0.26, "via2": 0.28, "via3": 0.32, "via4": 1.18}
-
 # geometry of the kit's resistor generator: head height beyond the body, each end
 RESISTOR_HEAD_UM = 2.16
 RESISTOR_BODY_DELTA_UM = -0.08   # drawn body is l + 2 * delta

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lusgen.blocks.r2r_dac import r2r_dac
+from lusgen.blocks.r2r_dac import free_level, r2r_dac, via_window
 from lusgen.checks import vref_third
 from lusgen.sizing.switches import finger_table
 from lusgen.spice import logical_lines
@@ -229,3 +229,34 @@ def test_wrong_table_length_is_refused(capsys, entries):
     say(capsys, f"checking that a table of {entries} switch entries for 8 bits is refused")
     with pytest.raises(ValueError, match=f"{entries} switch entries for 8 bits"):
         r2r_dac(8, sizing_for(8, entries))
+
+
+# level and via window pickers of the routing
+
+def test_free_level_nearest_middle_and_just_past_clearance(capsys):
+    say(capsys, "checking the supply level picker at its clearance and one step past it")
+    assert free_level(0.0, 2.0, [], 0.0) == pytest.approx(1.0)
+
+    # a span at 1.0 blocks the middle, so the level moves to the nearer free end
+    assert free_level(0.0, 2.0, [(1.0, 1.0)], 0.5) == pytest.approx(0.5)
+    assert free_level(0.0, 2.0, [(0.9, 0.9)], 0.5) == pytest.approx(1.4)
+
+    # a clearance that leaves exactly the ends passes, one 0.05 um more fails
+    assert free_level(0.0, 2.0, [(1.0, 1.0)], 1.0) in (pytest.approx(0.0), pytest.approx(2.0))
+    with pytest.raises(ValueError, match="no level"):
+        free_level(0.0, 2.0, [(1.0, 1.0)], 1.05)
+
+
+def test_via_window_picks_the_longer_gap_in_both_orders(capsys):
+    say(capsys, "checking that the via window takes the longer gap, whichever side it lies on")
+    assert via_window(0.0, 10.0, [3.0], 1.0, 100.0) == pytest.approx((4.0, 10.0))
+    assert via_window(0.0, 10.0, [7.0], 1.0, 100.0) == pytest.approx((0.0, 6.0))
+
+    # the window is capped and centred in its gap
+    assert via_window(0.0, 10.0, [3.0], 1.0, 4.0) == pytest.approx((5.0, 9.0))
+
+
+def test_via_window_with_no_gap_fails(capsys):
+    say(capsys, "checking that a strap wholly taken by the supply levels fails")
+    with pytest.raises(ValueError, match="no span"):
+        via_window(0.0, 2.0, [1.0], 1.0, 4.0)

@@ -77,14 +77,6 @@ def centre(box):
     return (x0 + x1) / 2, (y0 + y1) / 2
 
 
-def moved(pin, dx, dy, mirror=False):
-    """A child's pin box in the parent's coordinates."""
-    layer, x0, y0, x1, y1 = pin
-    if mirror:
-        return layer, dx - x1, y0 + dy, dx - x0, y1 + dy
-    return layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy
-
-
 def column_order(bits):
     """Switch cells above (even bits, termination last) and below (odd bits) the column's middle.
 
@@ -280,10 +272,10 @@ def r2r_dac(bits, sizing, name=None, floorplan=Floorplan(), generator=GENERATOR)
 
     def pin_of(key, net):
         dx, dy = placed[key]
-        return moved(member[key].pins[net], dx, dy)
+        return Cell.placed_pin(member[key].pins[net], dx, dy)
 
     def ladder_pin(net):
-        return moved(ladder.pins[net], ladder_dx, ladder_dy, mirror=True)
+        return Cell.placed_pin(ladder.pins[net], ladder_dx, ladder_dy, mirror=True)
 
     # legs: metal 3 out of the cell, a metal 4 track, metal 3 into the ladder port
     spans = {}
@@ -360,8 +352,7 @@ def r2r_dac(bits, sizing, name=None, floorplan=Floorplan(), generator=GENERATOR)
                 draw.horizontal("metal4", x, rail_x + rail_width / 2, y, jog)
 
     # termination gates: NL up to VDD on metal 3, PL down to VSS on metal 4
-    dx, dy = placed["term"]
-    taps = {net: (x + dx, y + dy) for net, (x, y) in termination_taps(term).items()}
+    taps = levels["term"]
     nl_x, nl_y = centre(pin_of("term", "NL"))
     pl_x, pl_y = centre(pin_of("term", "PL"))
     draw.stack(nl_x, nl_y, "metal2", "metal3")
@@ -372,7 +363,7 @@ def r2r_dac(bits, sizing, name=None, floorplan=Floorplan(), generator=GENERATOR)
     draw.horizontal("metal4", pl_x - 0.25, taps["VSS"][0], taps["VSS"][1], 0.5)
 
     # VSS joined to the ladder's ring at its top and bottom corners, on metal 5 clear of VDD
-    ring = moved(ladder.pins["VSS"], ladder_dx, ladder_dy, mirror=True)
+    ring = Cell.placed_pin(ladder.pins["VSS"], ladder_dx, ladder_dy, mirror=True)
     ring_width = ring[3] - ring[1]
     ring_x = (ring[1] + ring[3]) / 2
     _, vss_x, vss_width = rails["VSS"]

@@ -31,11 +31,6 @@ def place(cell, child, x, y):
     return dx, dy
 
 
-def shifted(pin, dx, dy):
-    layer, x0, y0, x1, y1 = pin
-    return layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy
-
-
 def via_at(layer, x, y):
     return paint(kit.MAGIC[layer], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
@@ -74,12 +69,12 @@ def switch_cell(name, size, caps, sides=("H", "L"), generator=GENERATOR):
 
     # gate routes
     for number, net in enumerate(GATES):
-        layer, x0, y0, x1, y1 = shifted(driver.pins[net], driver_dx, driver_dy)
+        layer, x0, y0, x1, y1 = Cell.placed_pin(driver.pins[net], driver_dx, driver_dy)
         if layer != "metal1":
             raise ValueError(f"driver pin {net} is on {layer}, the routing expects metal1")
         column = first_column + number * COLUMN_PITCH
         start_y = (y0 + y1) / 2
-        _, px0, py0, px1, py1 = shifted(pair.pins[net], pair_dx, pair_dy)
+        _, px0, py0, px1, py1 = Cell.placed_pin(pair.pins[net], pair_dx, pair_dy)
         end_y = (py0 + py1) / 2
         cell.drawing += paint(kit.MAGIC["metal1"], x0, start_y - JOG / 2, column + COLUMN_WIDTH,
                               start_y + JOG / 2)
@@ -93,12 +88,12 @@ def switch_cell(name, size, caps, sides=("H", "L"), generator=GENERATOR):
                               column + COLUMN_WIDTH, end_y + JOG / 2)
 
     # supplies: driver ring, metal 3 riser, metal 1 into the pair's ring tab
-    jog_levels = [(shifted(driver.pins[net], driver_dx, driver_dy)[2]
-                   + shifted(driver.pins[net], driver_dx, driver_dy)[4]) / 2 for net in GATES]
+    jog_levels = [(Cell.placed_pin(driver.pins[net], driver_dx, driver_dy)[2]
+                   + Cell.placed_pin(driver.pins[net], driver_dx, driver_dy)[4]) / 2 for net in GATES]
     for net, riser in risers.items():
-        _, x0, y0, x1, y1 = shifted(driver.pins[net], driver_dx, driver_dy)
+        _, x0, y0, x1, y1 = Cell.placed_pin(driver.pins[net], driver_dx, driver_dy)
         start_y = (y0 + y1) / 2
-        _, tx0, ty0, tx1, ty1 = shifted(pair.pins[net], pair_dx, pair_dy)
+        _, tx0, ty0, tx1, ty1 = Cell.placed_pin(pair.pins[net], pair_dx, pair_dy)
         end_y = free_level(ty0 + 0.6, ty1 - 0.6, jog_levels + [start_y])
         if end_y is None:
             raise ValueError(f"{net} route finds no level on its ring tab clear of the gate routes")
@@ -121,7 +116,7 @@ def switch_cell(name, size, caps, sides=("H", "L"), generator=GENERATOR):
                                ("LEG", pair, pair_dx, pair_dy),
                                ("VDD", pair, pair_dx, pair_dy),
                                ("VSS", pair, pair_dx, pair_dy)):
-        layer, x0, y0, x1, y1 = shifted(child.pins[net], dx, dy)
+        layer, x0, y0, x1, y1 = Cell.placed_pin(child.pins[net], dx, dy)
         cell.drawing += paint(kit.MAGIC[layer], x0, y0, x1, y1)
         cell.drawing += label(net, kit.MAGIC[layer], x0, y0, x1, y1, port=ports.index(net) + 1)
         cell.pins[net] = (layer, x0, y0, x1, y1)
