@@ -188,7 +188,8 @@ def benches():
     return {
         "tb_linearity": bench(REFERENCES + [CODE_SOURCE], code_drivers(), [
             "dc vcode 0 255 1",
-            "wrdata linearity.txt v(out) i(vrefh)"]),
+            "wrdata linearity.txt v(out) i(vrefh)",
+            "show r : r"]),
         "tb_settling": bench(REFERENCES, pulse_drivers(full_step, full_step), [
             "tran 1n 3.1u 0 1n",
             "wrdata settling.txt v(out)"]),
