@@ -13,7 +13,7 @@ SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 # signed-off cells
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit)) r2r_dac8 r2r_dac8_rc
 
-.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches time-bank-op wires signoff datasheet test clean
+.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches check-recompute time-bank-op wires signoff datasheet mc400 test clean
 
 all: sizing netlists schematics layout gds
 
@@ -123,6 +123,11 @@ check-vref-third: netlists
 check-vref-third-extracted: extract
 	$(PYTHON) -m lusgen.checks.vref_third build/extracted/r2r_ladder8.spice --limit-pct 0.05
 
+# every dnl and inl figure of the last sign-off, recomputed by a nodal solve of the extraction each run simulated
+check-recompute:
+	$(PYTHON) -m lusgen.checks.recompute --signoff build/signoff/r2r_dac8 --limits signoff/r2r_dac8.limits.toml \
+	    --work build/recompute --markdown build/recompute.md
+
 # CACE datasheet of r2r_dac8, in an environment of its own; STANDIN=1 runs plain ngspice in place of CACE
 DATASHEET_VENV ?= .venv-cace
 DATASHEET_PYTHON ?= python3.11
@@ -143,6 +148,19 @@ datasheet: $(DATASHEET_VENV)/stamp
 	    { echo "error: $$file is missing; run make netlists and make schematics first"; exit 1; }; done
 	PATH=$(abspath $(DATASHEET_VENV))/bin:$$PATH $(DATASHEET_VENV)/bin/python -m lusgen.datasheet \
 	    --jobs $(JOBS) $(if $(STANDIN),--standin)
+
+# 400 mismatch samples of the extracted block at tt, with seeds apart from the sign-off's.
+# The report step draws its histogram with the matplotlib of the datasheet environment.
+MC400_INPUTS := build/extracted/r2r_dac8.spice build/benches/tb_linearity.spice build/sizing.json
+
+mc400: $(DATASHEET_VENV)/stamp
+	@for file in $(MC400_INPUTS); do test -s $$file || \
+	    { echo "error: $$file is missing; run make sizing, make schematics and make extract first"; exit 1; }; done
+	$(PYTHON) -m lusgen.mc400 run --jobs $(JOBS) --make "make mc400 JOBS=$(JOBS)"
+	@status=0; $(PYTHON) -m lusgen.checks.recompute --runs build/mc400/seed_* --work build/mc400/recompute \
+	    --markdown build/mc400/recompute.md > build/mc400/recompute.log || status=$$?; \
+	tail -5 build/mc400/recompute.log; \
+	$(DATASHEET_VENV)/bin/python -m lusgen.mc400 report || exit 1; exit $$status
 
 signoff: gds
 	signoff run $(CONFIG)

@@ -66,8 +66,8 @@ it touches. A covering test that is not built yet stays on the pending list (``s
        share of samples above 0.5 LSB.
      - The first cut of ``lusgen.sizing`` runs a fixed-seed numpy Monte Carlo of 1,000 ladders against
        the 99th percentile target. The sign-off runs the linearity bench over 40 mismatch samples at each
-       of the 7 corners. ``make mc400`` (400 mismatch samples of the linearity bench) is not built yet and is
-       on the pending list.
+       of the 7 corners. ``make mc400`` runs 400 mismatch samples of the linearity bench on the extracted
+       block, outside CI, and ``doc/mc400.md`` gives the share above 0.5 LSB beside the numpy estimate.
    * - 5
      - VREF/3 check at 0.5 % tolerance. The review computed that an MSB leg 0.7 % long gives DNL(127) =
        -0.89 LSB with node A7 only 0.46 % below VREF/3. The planted msb_2r_missized netlist (0.40 % long,
@@ -86,8 +86,11 @@ it touches. A covering test that is not built yet stays on the pending list (``s
        the same chapter). A hand-worked case is kept, in which an MSB leg 0.40 % long gives DNL(127) =
        -0.509 LSB. Worst codes are compared only where the worst value leads the next by more than 0.01 LSB.
      - ``tests/test_linearity.py`` holds the hand-worked MSB case and a bow-shaped transfer whose minimax
-       figure is known by hand. The recompute check (``lusgen.checks.recompute``) is not built yet and stays
-       on the pending list.
+       figure is known by hand. The recompute check (``lusgen.checks.recompute``, ``make check-recompute``)
+       has figure code of its own, and ``tests/test_recompute.py`` holds the same MSB case through its
+       nodal solve, a 4-bit transfer worked by hand and the worst-code search in both orders. ``.ci/run``
+       runs it after the sign-off on every grid point of the dnl and inl rows, the resistance view and the
+       280 mismatch samples.
    * - 7
      - Gain error printed with its sign. With a balanced unit gate the review found -0.002 LSB at tt, 27 C
        and 3.0 V, and the sign reverses at fs, 125 C and 3.6 V. The sign-off does not accept a negative
@@ -122,8 +125,8 @@ for the plan, and the design was changed to answer it.
        ladder, and CI fails when that check fails. The layout check must run in ``.ci/run`` on the unpatched
        GDS as well as on the faulty copies. The recompute check must run in ``.ci/run`` on the extracted
        netlist after the sign-off.
-     - Covered for the VREF/3 check by ``.ci/run``. The layout check and the recompute check are not built
-       yet. The pending row of the layout check states that it must run on the unpatched GDS as well.
+     - Covered by ``.ci/run``, which runs the layout check on the unpatched GDS of the ladder and the block
+       before pytest, and the VREF/3 check and the recompute check on the extraction after the sign-off.
 
 A third review read the change of the switch cells to wide fingers, with ngspice operating points of the
 kit's devices at all 42 grid points and a numpy solve of the ladder. It found that the binary ratio after
@@ -175,3 +178,25 @@ repository that the column names.
        measured in ngspice (a cap of 13.5 um for both kinds), and ``tests/test_sizing.py`` checks every
        finger of the table against it and the measured capacitance against the oxide's.
 
+A probe of the landed block found the case in Table 4. It was shown on a copy of the block and not by a
+review of the plan.
+
+.. list-table:: Table 4. Case found by a probe of the laid-out block
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - 1
+     - The ladder's guard ring joined to VSS only through the substrate. In a copy of the block with the
+       ring's two metal joins to VSS left out, every check passed, LVS included, because Magic joins the
+       p-tap ring to VSS through the substrate. A ring tied only through the substrate guards nothing.
+     - high
+     - The layout check follows the metal from every closed guard ring, through contacts and vias but never
+       through poly or diffusion, to the pin of its supply in the top cell (VSS for a p-tap ring, VDD for
+       an n-tap ring), and fails with "ring" in its message when the ring does not reach it.
+     - The ring_unjoined fault of the sign-off, whose patch leaves the two joins out of the block, and the
+       pytest cases of ``lusgen.checks.layout``.

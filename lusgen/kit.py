@@ -48,6 +48,12 @@ GDS = {
     "metal1": (68, 20),
     "via1": (68, 44),
     "metal2": (69, 20),
+    "via2": (69, 44),
+    "metal3": (70, 20),
+    "via3": (70, 44),
+    "metal4": (71, 20),
+    "via4": (71, 44),
+    "metal5": (72, 20),
     "psdm": (94, 20),
     "nsdm": (93, 44),
     "rpm": (86, 20),
@@ -230,9 +236,19 @@ def high_po_capacitance(width, length, process="tt", cap="nom"):
     return plate * (1 + P2PS["corner"][cap])
 
 
-# GDS text and pin purposes of metal 1
+# GDS text and pin purposes of local interconnect and the metals
+GDS["li_label"] = (67, 5)
+GDS["li_pin"] = (67, 16)
 GDS["metal1_label"] = (68, 5)
 GDS["metal1_pin"] = (68, 16)
+GDS["metal2_label"] = (69, 5)
+GDS["metal2_pin"] = (69, 16)
+GDS["metal3_label"] = (70, 5)
+GDS["metal3_pin"] = (70, 16)
+GDS["metal4_label"] = (71, 5)
+GDS["metal4_pin"] = (71, 16)
+GDS["metal5_label"] = (72, 5)
+GDS["metal5_pin"] = (72, 16)
 
 # thick-oxide MOS generator geometry, measured from Magic's sky130 generator with guard 0:
 # the diffusion centre sits diff_offset away from the device origin, away from the gate

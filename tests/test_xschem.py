@@ -25,7 +25,8 @@ CODE = ["vcode code 0 0"] + [
     for bit in range(8)]
 DECKS = {
     "tb_linearity": SUPPLIES + REFERENCES + CODE + [
-        ".control", "dc vcode 0 255 1", "wrdata linearity.txt v(out) i(vrefh)", ".endc"],
+        ".control", "dc vcode 0 255 1", "wrdata linearity.txt v(out) i(vrefh)",
+        "show r : r", ".endc"],
     "tb_settling": SUPPLIES + REFERENCES + [
         f"vd{bit} D{bit} 0 pulse(0 {{vdd}} 50n 1n 1n 1.5u 10u)" for bit in range(8)] + [
         ".control", "tran 1n 3.1u 0 1n", "wrdata settling.txt v(out)", ".endc"],

@@ -65,6 +65,7 @@ C {lab_pin.sym} 1140 430 0 1 {name=l41 lab=0}
 C {code_shown.sym} -200 400 0 0 {name=control only_toplevel=false value=".control
 dc vcode 0 255 1
 wrdata linearity.txt v(out) i(vrefh)
+show r : r
 .endc"}
 C {code_shown.sym} -200 800 0 0 {name=cace only_toplevel=false value="* CACE run CACE\{N\} of CACE\{filename\} in CACE\{simpath\}
 .include CACE\{root\}/build/cace/corners/CACE\{corner\}.spice

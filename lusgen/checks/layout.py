@@ -1,4 +1,4 @@
-"""Guard ring and end dummy layout check"""
+"""Guard ring, end dummy and ring join layout check"""
 
 import argparse
 import json
@@ -15,6 +15,29 @@ GROUND = "VSS"
 
 # Magic writes a port label on the text purpose, other writers put it on the pin or drawing purpose
 LABEL_LAYERS = ("metal1_label", "metal1_pin", "metal1")
+
+# supply of each tap type
+SUPPLIES = {"p": "VSS", "n": "VDD"}
+SILICON = {"p": "the substrate", "n": "the well or substrate"}
+
+# Conductors are followed through contacts and vias only. Poly and diff are left out, because a
+# resistor body is poly and a transistor's diffusion runs under its gate, so either would join two nets.
+JOINS = (
+    ("ptap", "licon"),
+    ("ntap", "licon"),
+    ("licon", "li"),
+    ("li", "mcon"),
+    ("mcon", "metal1"),
+    ("metal1", "via1"),
+    ("via1", "metal2"),
+    ("metal2", "via2"),
+    ("via2", "metal3"),
+    ("metal3", "via3"),
+    ("via3", "metal4"),
+    ("metal4", "via4"),
+    ("via4", "metal5"),
+)
+PIN_METALS = ("li", "metal1", "metal2", "metal3", "metal4", "metal5")
 
 
 class CheckError(Exception):
@@ -120,6 +143,13 @@ class Shapes:
             return []
         return list(db.Texts(self.cell.begin_shapes_rec(index)).each())
 
+    def own_texts(self, name):
+        """Texts drawn in the cell itself, none of its subcells'."""
+        index = self.index(name)
+        if index is None:
+            return []
+        return [shape.text for shape in self.cell.shapes(index).each() if shape.is_text()]
+
 
 def ground_metal1(shapes):
     """Merged metal 1 polygons that carry a VSS label or pin text."""
@@ -192,6 +222,132 @@ def check_guard_ring(shapes, strips, ground):
         lines.append(
             f"ok: {bodies.count()} resistor bodies inside {len(rings)} closed p-tap ring(s) on {GROUND}"
         )
+    return Item(lines, passed)
+
+
+def tap_regions(shapes):
+    tap = shapes.region("tap")
+    nwell = shapes.region("nwell")
+    ptap = ((tap & shapes.region("psdm")) - nwell).merged()
+    ntap = (tap & (shapes.region("nsdm") + nwell)).merged()
+    return {"p": ptap, "n": ntap, "other": ((tap - ptap) - ntap).merged()}
+
+
+def closed_rings(region):
+    return [polygon for polygon in region.each() if polygon.holes() > 0]
+
+
+def supply_seeds(shapes, conductors, net):
+    """Metal shapes of the top cell's own labels of net, and the count of those labels."""
+    seeds = {name: db.Region() for name in conductors}
+    count = 0
+    for metal in PIN_METALS:
+        for purpose in (f"{metal}_label", f"{metal}_pin", metal):
+            for text in shapes.own_texts(purpose):
+                if text.string.strip().upper() != net:
+                    continue
+                count += 1
+                point = text.position()
+                held = [polygon for polygon in conductors[metal].each() if polygon.inside(point)]
+                seeds[metal] += db.Region(held)
+    return seeds, count
+
+
+def flood(conductors, seeds):
+    """Every conductor shape joined to the seeds through contacts and vias."""
+    reached = {name: region.dup() for name, region in seeds.items()}
+    front = seeds
+
+    # each pass adds at least one shape, so the shape count bounds the passes
+    limit = sum(region.count() for region in conductors.values()) + 1
+    for _ in range(limit):
+        if all(region.is_empty() for region in front.values()):
+            return reached
+
+        # step one contact or via up and down
+        grown = {name: db.Region() for name in conductors}
+        for lower, upper in JOINS:
+            if not front[lower].is_empty():
+                grown[upper] += conductors[upper].overlapping(front[lower])
+            if not front[upper].is_empty():
+                grown[lower] += conductors[lower].overlapping(front[upper])
+
+        # keep the shapes not reached before
+        front = {}
+        for name, region in grown.items():
+            fresh = region - reached[name]
+            front[name] = conductors[name].overlapping(fresh) if not fresh.is_empty() else db.Region()
+            reached[name] += front[name]
+    raise CheckError(f"the ring join did not settle in {limit} passes")
+
+
+def box_of(polygon, dbu):
+    return f"box {polygon.bbox().to_dtype(dbu)} um"
+
+
+def check_ring_join(shapes):
+    dbu = shapes.layout.dbu
+    name = shapes.cell.name
+    taps = tap_regions(shapes)
+    rings = {kind: closed_rings(taps[kind]) for kind in ("p", "n", "other")}
+    print(
+        f"ring join: {len(rings['p'])} p-tap ring(s) to {SUPPLIES['p']}, {len(rings['n'])} n-tap ring(s) "
+        f"to {SUPPLIES['n']}, followed through contacts and vias to the labels of {name}"
+    )
+
+    # load the conductors
+    conductors = {"ptap": taps["p"], "ntap": taps["n"]}
+    for lower, upper in JOINS:
+        for layer in (lower, upper):
+            if layer not in conductors:
+                conductors[layer] = shapes.region(layer)
+
+    lines = []
+    passed = True
+    for polygon in rings["other"]:
+        passed = False
+        lines.append(
+            f"ring: the tap ring at {box_of(polygon, dbu)} is under neither psdm nor nsdm and out of "
+            f"nwell, so its supply is unknown"
+        )
+
+    for kind, net in SUPPLIES.items():
+        if not rings[kind]:
+            lines.append(f"ok: no {kind}-tap ring to join to {net}")
+            continue
+        tap = f"{kind}tap"
+
+        # flood from the supply's own labels
+        seeds, labels = supply_seeds(shapes, conductors, net)
+        if labels == 0:
+            passed = False
+            lines.append(
+                f"ring: cell {name} has no {net} label of its own on li or metal 1 to 5, so its "
+                f"{len(rings[kind])} {kind}-tap ring(s) cannot be shown joined to {net}"
+            )
+            continue
+        if all(region.is_empty() for region in seeds.values()):
+            lines.append(f"note: none of the {labels} {net} label(s) of cell {name} sits on a shape of its metal")
+        reached = flood(conductors, seeds)
+        print(
+            f"ring join: {labels} {net} label(s), {sum(region.count() for region in reached.values())} "
+            f"shapes reached from them"
+        )
+
+        # check each ring
+        joined = 0
+        for polygon in rings[kind]:
+            if reached[tap].overlapping(db.Region(polygon)).is_empty():
+                passed = False
+                lines.append(
+                    f"ring: the {kind}-tap ring at {box_of(polygon, dbu)} has no contact and via path to "
+                    f"a {net} label of cell {name}, so it reaches the {net} pin only through "
+                    f"{SILICON[kind]} or not at all"
+                )
+            else:
+                joined += 1
+        if joined == len(rings[kind]):
+            lines.append(f"ok: {joined} of {len(rings[kind])} {kind}-tap ring(s) joined to {net} through metal")
     return Item(lines, passed)
 
 
@@ -295,11 +451,15 @@ def check(gds, sizing_path, cell_name=None):
     )
     if ground.is_empty():
         print(f"note: no metal 1 of cell {cell.name} carries a {GROUND} label")
-    return [check_guard_ring(shapes, strips, ground), check_end_dummy(shapes, strips, ground, sizing)]
+    return [
+        check_guard_ring(shapes, strips, ground),
+        check_end_dummy(shapes, strips, ground, sizing),
+        check_ring_join(shapes),
+    ]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="guard ring and end dummies of the resistor rows in a GDS")
+    parser = argparse.ArgumentParser(description="guard ring, end dummies and ring joins of a resistor block in a GDS")
     parser.add_argument("gds")
     parser.add_argument("--sizing", required=True)
     parser.add_argument("--cell")

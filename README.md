@@ -42,10 +42,12 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | `check-vref-third` | the VREF/3 ladder check on the generated netlist |
 | `check-vref-third-extracted` | the same check on the extracted ladder |
 | `check-switch-timing` | the break-before-make gap, shoot-through current, D-to-LEG delay and mid-scale skew of the extracted switch cells at tt, ss and ff |
+| `check-recompute` | every DNL and INL figure of the last sign-off (each grid point of the dnl and inl rows, the resistance view and every mismatch sample), recomputed by a numpy nodal solve of the extracted ladder and compared with the bench |
 | `check-benches` | the linearity bench at tt against the nodal solve of the same ladder, and the settling bench against the sizing's estimate |
 | `wires` | `build/wires.md`, the largest wire resistance of each leg and rail of r2r_dac8, from the extraction of its resistance view r2r_dac8_rc |
 | `time-bank-op` | one operating point of the whole switch bank on one core, on the schematic and on the extracted netlists, with their transistor counts and times |
 | `signoff` | `signoff run signoff/r2r_dac8.toml` |
+| `mc400` | 400 fixed-seed mismatch samples of the linearity bench on the extracted r2r_dac8 at tt, 27 C and 3.3 V (seeds 1001 to 1400), and `doc/mc400.md` from them (`JOBS=N` cores). CI does not run it |
 | `datasheet` | the CACE datasheet `doc/datasheet.md` and its plots, from CACE 2.13 in its own environment `.venv-cace` (`JOBS=N` cores, `STANDIN=1` runs plain ngspice in place of CACE). CI does not run it |
 | `test` | the pytest suite |
 
@@ -68,7 +70,8 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 | Check | Limit | Runs in |
 |---|---|---|
 | VREF/3 ladder property, every bit, ngspice and numpy | 0.01 % on the generated netlist, 0.05 % on the extracted ladder | pytest, and `.ci/run` again on the extraction after the sign-off |
-| layout check | closed ring on VSS, exact dummy count | `.ci/run` on the unpatched layout, and the faults guard_ring_removed and end_dummy_missing |
+| layout check | closed ring on VSS around every resistor body, exact dummy count, and every guard ring joined by metal to the pin of its supply | `.ci/run` on the unpatched layout, and the faults guard_ring_removed, end_dummy_missing and ring_unjoined |
+| nodal recompute of the DNL and INL figures, from the extracted resistors (kit model, or each sample's own draw) and the switch fingers' on-resistance | every output voltage within 0.05 LSB, every figure within 0.03 LSB, worst codes equal where the worst leads the next by more than 0.01 LSB | `.ci/run` after the sign-off, on every run of the dnl and inl rows, the resistance view and the 280 mismatch samples, and pytest |
 | break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive, every bit at tt, ss and ff. The mid-scale skew at tt must stay within its 100 ps target, and at ss and ff it is printed | `.ci/run` after the extraction, and pytest |
 | linearity bench against the nodal solve, and settling bench against the sizing's estimate, at tt, 27 C, 3.0 V | every code within 0.05 LSB, DNL and INL within 0.03 LSB, settling within 20 % | pytest (`tests/test_bench_compare.py`) |
 | wire resistance of each leg and rail of the extracted block | none, a table against 2R | `.ci/run` after the sign-off (`make wires`), and pytest on hand-calculated cases and one ngspice comparison |
@@ -76,6 +79,6 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 
 The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_bit7 and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) on the block's extraction at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. That extraction holds the capacitance of the wiring but not its resistance, because a linearity run with the wire resistance takes more than 10 times as long (`doc/layout.md`). The resistance view r2r_dac8_rc runs the linearity and settling benches at tt, 27 C and 3.0 V as stretch rows.
 
-The sign-off plants five faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed and end_dummy_missing must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block.
+The sign-off plants six faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed, end_dummy_missing and ring_unjoined (the ladder ring's two joins to VSS left out of the block) must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block.
 
-The design review of the plan and how each case is covered are in `doc/design_review.rst`. The layout of the block is described in `doc/layout.md`, the measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, and the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.
+The design review of the plan and how each case is covered are in `doc/design_review.rst`. The layout of the block is described in `doc/layout.md`, the measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`, and the 400-sample mismatch study is in `doc/mc400.md`.

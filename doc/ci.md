@@ -15,6 +15,8 @@
 | operating point of the switch bank, schematic against extracted | 8 s | |
 | total | 2,139 s | 60 min |
 
+The nodal recompute (`make check-recompute`) came into `.ci/run` after that run, so the table has no row of it. Run alone as `taskset -c 0,1 make check-recompute` on the sign-off of the working tree of issue 14 (on top of commit 78d10c9), with its switch-finger table made afresh, it took 2.7 s of wall time for its 323 runs of the linearity bench: the 42 grid points that the dnl and inl rows share, the one run of the resistance view and the 280 mismatch samples.
+
 The sign-off times are the ones that `signoff run` printed for each check, and the other steps are the differences between the step stamps that `.ci/run` prints. The checks after the sign-off share the extraction that the build made (`build/extract.stamp`), so none of them extracts again.
 
 ## One run of each bench on the extracted block
