@@ -666,8 +666,8 @@ def recompute_paragraph(path):
             f"bench. {agreed[1]} of {agreed[2]} samples agree within 0.05 LSB at every code and 0.03 LSB in "
             f"each figure. The largest differences are {dnl[1]} LSB in the largest |DNL| ({dnl[2]}), "
             f"{inl[1]} LSB in the largest |INL| ({inl[2]}) and {output[1]} LSB in an output voltage "
-            f"({output[2]}). The recompute leaves out the transistor mismatch of the switches, so these "
-            "differences also bound what that mismatch adds to each sample's figures.")
+            f"({output[2]}). The recompute leaves out the transistor mismatch of the switches, so whatever "
+            "that mismatch adds to a sample's figures is part of these differences.")
 
 
 def percent(value):

@@ -11,19 +11,19 @@ A deck from `lusgen.mc400.deck` with seed 1 wrote the same linearity.txt as the 
 You make it again with the command below. The runs go to a pool of JOBS workers, 2 by default, and the report step runs in the datasheet environment `.venv-cace`, which has matplotlib.
 
 ```
-make mc400 JOBS=6
+make mc400 JOBS=7
 ```
 
 | Run | Value |
 |---|---|
-| date | Fri Dec 25 17:51:30 UTC 2026 |
-| commit | 78d10c9 |
-| uncommitted changes in the work tree | yes |
+| date | Fri Dec 25 18:46:30 UTC 2026 |
+| commit | 1b89969 |
+| uncommitted changes in the work tree | no |
 | samples | 400, seeds 1001 to 1400 |
-| workers | 6 |
-| time of the runs | 315 s |
+| workers | 7 |
+| time of the runs | 190 s |
 | ngspice | ngspice-45 |
-| run step | `python -m lusgen.mc400 run --jobs 6 --make 'make mc400 JOBS=6'` |
+| run step | `python -m lusgen.mc400 run --jobs 7 --make 'make mc400 JOBS=7'` |
 
 ## Results
 
@@ -96,9 +96,7 @@ The two estimates agree within 20.0 % in their 99th percentiles. The run's large
 
 ## Agreement with the nodal recompute
 
-<!-- recompute: start, filled in by the lead -->
-*To be filled in.* This paragraph states how the largest DNL and INL of each sample agree with the nodal recompute of `lusgen.checks.recompute`, which reads the resistor values of each run log and the run's linearity.txt.
-<!-- recompute: end -->
+`lusgen.checks.recompute` solved the ladder of every sample again with numpy, from the resistor values that its run log shows and the on-resistance of the switch fingers, and held it to the bench. 400 of 400 samples agree within 0.05 LSB at every code and 0.03 LSB in each figure. The largest differences are +0.00123 LSB in the largest |DNL| (seed_1152), -0.00114 LSB in the largest |INL| (seed_1258) and 0.00135 LSB in an output voltage (seed_1152). The recompute leaves out the transistor mismatch of the switches, so whatever that mismatch adds to a sample's figures is part of these differences.
 
 ## Files
 
