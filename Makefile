@@ -13,7 +13,7 @@ SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 # signed-off cells
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit)) r2r_dac8 r2r_dac8_rc
 
-.PHONY: setup all sizing netlists schematics layout gds extract check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches check-recompute time-bank-op wires signoff datasheet mc400 test clean
+.PHONY: setup all sizing netlists schematics layout gds extract views check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches check-recompute time-bank-op wires signoff datasheet mc400 test clean
 
 all: sizing netlists schematics layout gds
 
@@ -87,6 +87,15 @@ build/layout.stamp: build/netlists.stamp
 	@touch $@
 
 gds: layout
+
+# hand-over views: the LEF abstract of the block, from its layout
+views: build/lef/r2r_dac8.lef
+
+build/lef/r2r_dac8.lef: build/layout.stamp lusgen/views/write_lef.tcl
+	@mkdir -p build/lef && rm -f $@
+	cd build/mag && LEF_CELL=r2r_dac8 LEF_FILE=$(abspath $@) $(MAGIC) $(abspath lusgen/views/write_lef.tcl) \
+	    > ../lef/r2r_dac8.log 2>&1 < /dev/null || { echo "error: magic failed, see build/lef/r2r_dac8.log"; exit 1; }
+	@grep -q "^MACRO r2r_dac8" $@ || { echo "error: $@ holds no macro r2r_dac8"; rm -f $@; exit 1; }
 
 # the later checks share one extraction, redone when a layout or the xschem netlist changes
 extract: build/extract.stamp

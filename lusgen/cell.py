@@ -114,8 +114,9 @@ def paint(layer, x0, y0, x1, y1):
     return [box(x0, y0, x1, y1), f"paint {layer}"]
 
 
-def label(text, layer, x0, y0, x1, y1, port=None):
+def label(text, layer, x0, y0, x1, y1, port=None, direction="inout", use="signal"):
+    """A label on a box, and with port its port number, direction (Magic's port class) and use."""
     lines = [box(x0, y0, x1, y1), f"label {text} FreeSans 0.5um 0 0 0 c {layer}"]
     if port is not None:
-        lines += [f"port make {port}", "port use signal", "port class inout"]
+        lines += [f"port make {port}", f"port use {use}", f"port class {direction}"]
     return lines

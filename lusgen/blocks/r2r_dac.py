@@ -1,5 +1,6 @@
 """R-2R ladder DAC block"""
 
+import re
 from dataclasses import dataclass
 
 from lusgen import kit
@@ -37,6 +38,18 @@ class Floorplan:
 
 def dac_ports(bits):
     return [f"D{bit}" for bit in range(bits)] + ["VREFH", "VREFL", "OUT", "VDD", "VSS"]
+
+
+# direction and use of each pin of the block, as its LEF abstract gives them
+PIN_KINDS = {"VREFH": ("input", "analog"), "VREFL": ("input", "analog"), "OUT": ("output", "analog"),
+             "VDD": ("inout", "power"), "VSS": ("inout", "ground")}
+
+
+def pin_kind(net):
+    """(direction, use) of a pin of the block: the data bits are digital inputs."""
+    if re.fullmatch(r"D\d+", net):
+        return "input", "signal"
+    return PIN_KINDS[net]
 
 
 def netlist_lines(bits, ladder, switches, term):
@@ -172,7 +185,9 @@ class Drawing:
     def pin(self, net, layer, x0, y0, x1, y1):
         ports = self.cell.ports
         self.rect(layer, x0, y0, x1, y1)
-        self.cell.drawing += label(net, kit.MAGIC[layer], x0, y0, x1, y1, port=ports.index(net) + 1)
+        direction, use = pin_kind(net)
+        self.cell.drawing += label(net, kit.MAGIC[layer], x0, y0, x1, y1, port=ports.index(net) + 1,
+                                   direction=direction, use=use)
         self.cell.pins[net] = (layer, x0, y0, x1, y1)
 
 
@@ -412,7 +427,9 @@ def resistance_view(block, generator=GENERATOR):
     cell.place(block)
     for net in block.ports:
         layer, x0, y0, x1, y1 = block.pins[net]
-        cell.drawing += label(net, kit.MAGIC[layer], x0, y0, x1, y1, port=block.ports.index(net) + 1)
+        direction, use = pin_kind(net)
+        cell.drawing += label(net, kit.MAGIC[layer], x0, y0, x1, y1, port=block.ports.index(net) + 1,
+                              direction=direction, use=use)
         cell.pins[net] = block.pins[net]
     cell.bounds = block.bounds
     return cell

@@ -22,6 +22,7 @@ The sign-off command is `signoff` (`signoff help` describes it). Only a last lin
 | Netgen | LVS, through `signoff` |
 | ngspice | the sizing's switch characterisation, the VREF/3 check, the driver transients and the second simulations |
 | KLayout | the kit's DRC deck, through `signoff` |
+| OpenROAD | reads the LEF abstract with the kit's technology LEF in the tests |
 | xschem | schematics and testbenches |
 | CACE | the datasheet, installed by `make datasheet` from `cace/requirements.txt` |
 | Python 3.11 | the package, with numpy and pytest from `requirements.txt` in `.venv` |
@@ -38,6 +39,7 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | `schematics` | the xschem symbols and schematics in `xschem/`, typed out by `lusgen.views.xschem` and checked against the committed ones, then xschem's netlists `build/spice/r2r_dac8.spice` and `build/benches/tb_NAME.spice` |
 | `layout`, `gds` | `build/mag/CELL.mag` and `build/gds/CELL.gds` through Magic |
 | `extract` | `build/extracted/CELL.spice` through `signoff extract` |
+| `views` | the hand-over LEF abstract `build/lef/r2r_dac8.lef`, from the layout with Magic's `lef write -hide`. The committed copy `lef/r2r_dac8.lef` must equal it |
 | `check-layout` | the layout check on r2r_ladder8 and on the assembled r2r_dac8: a closed p-tap ring on VSS around every resistor body, and exactly the configured number of unit-size dummies at each end of every row |
 | `check-vref-third` | the VREF/3 ladder check on the generated netlist |
 | `check-vref-third-extracted` | the same check on the extracted ladder |
@@ -75,9 +77,10 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 | break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive, every bit at tt, ss and ff. The mid-scale skew at tt must stay within its 100 ps target, and at ss and ff it is printed | `.ci/run` after the extraction, and pytest |
 | linearity bench against the nodal solve, and settling bench against the sizing's estimate, at tt, 27 C, 3.0 V | every code within 0.05 LSB, DNL and INL within 0.03 LSB, settling within 20 % | pytest (`tests/test_bench_compare.py`) |
 | wire resistance of each leg and rail of the extracted block | none, a table against 2R | `.ci/run` after the sign-off (`make wires`), and pytest on hand-calculated cases and one ngspice comparison |
+| LEF abstract read by OpenROAD with the kit's technology LEF | the macro r2r_dac8 of class BLOCK, the layout's size within 0.0005 um, the 13 pins with their directions and uses | pytest (`tests/test_lef_read.py`), on the committed LEF and on broken copies |
 | sizing | the specification's limits, and a 99th percentile of the largest \|DNL\| at or below 0.5 LSB under mismatch | `make sizing`, which fails when a figure misses |
 
-The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_bit7 and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) on the block's extraction at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. That extraction holds the capacitance of the wiring but not its resistance, because a linearity run with the wire resistance takes more than 10 times as long (`doc/layout.md`). The resistance view r2r_dac8_rc runs the linearity and settling benches at tt, 27 C and 3.0 V as stretch rows.
+The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_bit7 and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) on the block's extraction at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. That extraction holds the capacitance of the wiring but not its resistance, because a linearity run with the wire resistance takes more than 10 times as long (`doc/layout.md`). The resistance view r2r_dac8_rc runs the linearity and settling benches at tt, 27 C and 3.0 V as stretch rows. The sign-off also holds the LEF abstract `lef/r2r_dac8.lef` to the layout of r2r_dac8 (its lef check) and to the one that `make views` has just written (its rebuilt check).
 
 The sign-off plants six faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed, end_dummy_missing and ring_unjoined (the ladder ring's two joins to VSS left out of the block) must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block.
 

@@ -8,16 +8,18 @@ The block is 151.2 um wide and 291.6 um tall, 44,088 um2 in the sign-off's figur
 
 ## Pins
 
-| Pin | Metal | Where |
-|---|---|---|
-| D0 to D7 | metal 1 | left edge, each at its switch cell |
-| OUT | metal 2 | right edge, at the bottom of the ladder |
-| VREFH | metal 5 | bottom edge |
-| VREFL | metal 4 | bottom edge |
-| VDD | metal 5 | bottom edge |
-| VSS | metal 4 | bottom edge |
+| Pin | Direction and use in the LEF | Metal | Where |
+|---|---|---|---|
+| D0 to D7 | input, signal | metal 1 | left edge, each at its switch cell |
+| OUT | output, analog | metal 2 | right edge, at the bottom of the ladder |
+| VREFH | input, analog | metal 5 | bottom edge |
+| VREFL | input, analog | metal 4 | bottom edge, a rail up to the top edge |
+| VDD | inout, power | metal 5 | bottom edge |
+| VSS | inout, ground | metal 4 | bottom edge |
 
 The reference and supply pins sit at the bottom edge, beside sw_bit7, so that the MSB has the shortest reference path.
+
+The LEF abstract `lef/r2r_dac8.lef` comes from this layout through `make views`, which runs Magic's `lef write -hide` (`lusgen/views/write_lef.tcl`). Each pin keeps its own metal, and every other shape becomes an obstruction over the block on its layer. Every pin box touches the edge of the block, with a gap of at least the metal's spacing to the obstruction beside it, so a router at the level above reaches each pin from outside the block and no pin had to be moved. The VSS pin is a box of 1.6 by 2.0 um on metal 4, so a supply strap at the level above must land on it from below the block. The sign-off's lef check holds the LEF to this layout, and `tests/test_lef_read.py` reads it in OpenROAD with the kit's technology LEF.
 
 ## Floorplan
 
