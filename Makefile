@@ -13,7 +13,7 @@ SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml
 # signed-off cells
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit)) r2r_dac8 r2r_dac8_rc
 
-.PHONY: setup all sizing netlists schematics layout gds extract views check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches check-recompute time-bank-op wires signoff datasheet mc400 test clean
+.PHONY: setup all sizing netlists schematics layout gds extract views check-layout check-vref-third check-vref-third-extracted check-switch-timing check-benches check-recompute check-model time-bank-op wires signoff datasheet mc400 test clean
 
 all: sizing netlists schematics layout gds
 
@@ -88,8 +88,13 @@ build/layout.stamp: build/netlists.stamp
 
 gds: layout
 
-# hand-over views: the LEF abstract of the block, from its layout
-views: build/lef/r2r_dac8.lef
+# hand-over views: the LEF abstract of the block from its layout, and its Verilog-A model compiled
+views: build/lef/r2r_dac8.lef build/osdi/r2r_dac8.osdi
+
+build/osdi/r2r_dac8.osdi: veriloga/r2r_dac8.va
+	@mkdir -p build/osdi && rm -f $@
+	openvaf $< -o $@ > build/osdi/r2r_dac8.log 2>&1 || { cat build/osdi/r2r_dac8.log; exit 1; }
+	@test -s $@ || { echo "error: openvaf wrote no $@"; exit 1; }
 
 build/lef/r2r_dac8.lef: build/layout.stamp lusgen/views/write_lef.tcl
 	@mkdir -p build/lef && rm -f $@
@@ -132,6 +137,11 @@ check-vref-third: netlists
 check-vref-third-extracted: extract
 	$(PYTHON) -m lusgen.checks.vref_third build/extracted/r2r_ladder8.spice --limit-pct 0.05
 
+# the Verilog-A model against the extracted block, linearity and settling at three points
+check-model:
+	$(PYTHON) -m lusgen.checks.model_compare --osdi build/osdi/r2r_dac8.osdi --work build/model_compare \
+	    --markdown build/model_compare.md --jobs $(JOBS)
+
 # every dnl and inl figure of the last sign-off, recomputed by a nodal solve of the extraction each run simulated
 check-recompute:
 	$(PYTHON) -m lusgen.checks.recompute --signoff build/signoff/r2r_dac8 --limits signoff/r2r_dac8.limits.toml \
@@ -143,20 +153,26 @@ DATASHEET_PYTHON ?= python3.11
 JOBS ?= 2
 STANDIN ?=
 DATASHEET_INPUTS := build/benches/tb_linearity.spice build/benches/tb_settling.spice \
-    build/benches/tb_glitch.spice build/benches/tb_multiplier.spice build/spice/r2r_dac8.spice \
-    $(foreach cell,$(CELLS),build/spice/$(cell).spice)
+    build/benches/tb_glitch.spice build/benches/tb_multiplier.spice
+DATASHEET_NETLIST := build/extracted/r2r_dac8.spice
+DATASHEET_LEF := lef/r2r_dac8.lef
+DATASHEET_GDS := build/gds/r2r_dac8.gds
 
 $(DATASHEET_VENV)/stamp: cace/requirements.txt
 	$(DATASHEET_PYTHON) -m venv $(DATASHEET_VENV)
 	$(DATASHEET_VENV)/bin/pip install --quiet --requirement cace/requirements.txt
 	@touch $@
 
-# the benches and cells are built by make netlists and make schematics, which this target leaves alone
+# It runs on the extraction of make extract. The benches, the extraction, the LEF and the GDS
+# are built by other targets, which this one leaves alone.
 datasheet: $(DATASHEET_VENV)/stamp
 	@for file in $(DATASHEET_INPUTS); do test -s $$file || \
 	    { echo "error: $$file is missing; run make netlists and make schematics first"; exit 1; }; done
+	@test -s $(DATASHEET_NETLIST) || { echo "error: $(DATASHEET_NETLIST) is missing; run make extract first"; exit 1; }
+	@test -s $(DATASHEET_GDS) || { echo "error: $(DATASHEET_GDS) is missing; run make layout first"; exit 1; }
+	@test -s $(DATASHEET_LEF) || { echo "error: $(DATASHEET_LEF) is missing; run make views and commit it"; exit 1; }
 	PATH=$(abspath $(DATASHEET_VENV))/bin:$$PATH $(DATASHEET_VENV)/bin/python -m lusgen.datasheet \
-	    --jobs $(JOBS) $(if $(STANDIN),--standin)
+	    --jobs $(JOBS) $(if $(STANDIN),--standin) --make "make datasheet JOBS=$(JOBS)$(if $(STANDIN), STANDIN=1)"
 
 # 400 mismatch samples of the extracted block at tt, with seeds apart from the sign-off's.
 # The report step draws its histogram with the matplotlib of the datasheet environment.

@@ -1,6 +1,8 @@
 # r2r_dac8 CACE datasheet, written by lusgen.datasheet.write_yaml from r2r_dac8.limits.toml
-# Run it with make datasheet, which writes the corner files under build/cace first.
-# Row area (r2r_dac8.area_um2) is left out: r2r_dac8 has no layout yet, so there is no area to read.
+# Run it with make datasheet, which writes the corner files under build/cace first and
+# puts the extraction of signoff extract in build/cace/netlist/pex for cace -s pex.
+# Row area (r2r_dac8.area_um2) is no CACE parameter. Its bounding box
+# is read from the GDS with KLayout and given in doc/datasheet.md.
 name: r2r_dac8
 description: "8-bit R-2R DAC with thick-oxide switches, unbuffered output"
 PDK: sky130A
@@ -9,6 +11,7 @@ paths:
   root: ".."
   schematic: xschem
   netlist: "build/cace/netlist"
+  layout: "build/gds"
   templates: "cace/templates"
   scripts: "cace/scripts"
   runs: "build/cace/runs"

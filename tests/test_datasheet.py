@@ -1,13 +1,14 @@
 """CACE datasheet: YAML writer, summaries and the datasheet's tables"""
 
 import json
+import os
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from lusgen.datasheet import cace_run, compare, report, summary, templates, write_yaml
+from lusgen.datasheet import cace_run, compare, layout, report, source, summary, templates, write_yaml
 from lusgen.datasheet.cace_hook import post_script
 from lusgen.datasheet.corners import library_lines
 from lusgen.datasheet.spec import LIMITS, DatasheetError, corner, parameters, read_limits
@@ -18,6 +19,7 @@ CACE_RUN = CASES / "datasheet_cace_run"
 STANDIN = CASES / "datasheet_standin_summary.json"
 GARBLED_LIMITS = CASES / "datasheet_garbled.limits.toml"
 GARBLED_SUMMARY = CASES / "datasheet_cace_garbled.md"
+LEF_CASES = CASES / "datasheet"
 
 
 @pytest.fixture
@@ -69,7 +71,10 @@ def test_yaml_has_every_row_but_the_area(limits):
     sheet = write_yaml.datasheet(limits)
     rows = {row["name"] for row in limits["rows"]}
     assert rows - set(sheet["parameters"]) == {"area"}
-    assert "left out" in write_yaml.yaml_text(limits).splitlines()[2]
+    assert "is no CACE parameter" in write_yaml.yaml_text(limits).splitlines()[3]
+
+    # CACE's pex source needs the layout beside the netlist folder
+    assert sheet["paths"]["layout"] == "build/gds" and templates.SOURCE == "pex"
     monotonic = sheet["parameters"]["monotonic"]
     assert monotonic["tool"]["ngspice"]["collate"] == "sample"
     assert monotonic["conditions"]["sample"]["enumerate"] == list(range(1, 41))
@@ -126,6 +131,9 @@ def test_templates_are_the_xschem_benches():
         block = text[len(committed):]
         assert block.count("\nC {") == 0 and block.startswith("C {code_shown.sym}"), name
         assert "CACE\\{DUT_path\\}" in block and "wrdata CACE\\{filename\\}_CACE\\{N\\}.data" in block
+
+        # the extraction is flat, so no cell of the schematic is included beside it
+        assert "build/spice" not in block, name
     assert "seed=CACE\\{sample\\}" in files[f"{templates.MISMATCH}.sch"]
 
 
@@ -232,7 +240,7 @@ def test_summary_missing_parameter_fails(tmp_path, limits):
 def test_standin_and_cace_give_same_tables(limits):
     print("checking that a stand-in summary and a CACE summary make tables of one shape")
     standin = summary.read_summary(STANDIN, limits)
-    cace = summary.new_summary(dict(standin["runner"], name="CACE"))
+    cace = summary.new_summary(dict(standin["runner"], name="CACE"), standin["source"])
     cace["parameters"] = cace_run.read_cace_run(CACE_RUN, limits)
     summary.check_summary(cace, limits, "the CACE summary")
     first, second = report.tables(limits, standin), report.tables(limits, cace)
@@ -248,28 +256,281 @@ def test_standin_and_cace_give_same_tables(limits):
     assert re.match(r"code \d+$", dnl[5])
 
 
-def test_document_names_its_runner(limits):
-    print("checking that the document says which runner made it, with its command and date")
+def fake_compare(limits, data, facts, factor=1.0):
+    """A comparison with a sign-off whose figures are the summary's, times a factor."""
+    values = {}
+    for row in limits["rows"]:
+        if row["kind"] == "layout":
+            key, value = ("area",), facts["area"]["area"]
+        else:
+            point = report.worst_point(row, data["parameters"][row["name"]]["points"])
+            key, value = compare.point_key(point), point["values"][report.row_figure(row)]
+        values[(row["name"], key)] = {"value": value * factor, "netlist": "layout"}
+    return {"folder": "build/signoff/r2r_dac8", "values": "build/signoff/r2r_dac8/spec/values.csv",
+            "tolerance": compare.RELATIVE, "runner": data["runner"]["name"],
+            "rows": compare.agreement(limits, data, values, facts)}
+
+
+def test_document_names_its_runner_netlist_and_commit(limits, tmp_path):
+    print("checking that the document names its runner, netlist, commit, command, pins, area and comparison")
     data = summary.read_summary(STANDIN, limits)
-    rows = [{"row": "dnl", "figure": "dnl_max_lsb", "unit": "LSB", "datasheet": 0.0023, "signoff": 0.0023,
-             "difference": 0.0, "tolerance": "0.01 LSB", "agrees": True}]
-    check = {"command": "signoff sim", "version": "signoff", "date": "today", "folder": "there",
-             "runner": "stand-in", "rows": rows}
-    text = report.document(limits, data, check)
+    gds = write_gds(tmp_path / "edges.gds", "edges", EDGES_BOXES)
+    facts = layout.layout_facts(LEF_CASES / "edges.lef", gds, "edges")
+    text = report.document(limits, data, fake_compare(limits, data, facts), facts)
     assert "made by **plain ngspice stand-in**" in text
     assert data["runner"]["command"] in text and data["runner"]["date"] in text
-    assert "no layout yet" in text
+
+    # netlist, commit and command
+    assert "`build/extracted/r2r_dac8.spice`" in text
+    assert "`signoff extract signoff/r2r_dac8.toml r2r_dac8`" in text and "without wire resistance" in text
+    assert "from commit `d83a3dc` with uncommitted changes in 2 files" in text
+    assert "| Command | `make datasheet JOBS=6 STANDIN=1` |" in text
+
+    # layout, pins and comparison
+    assert "| Area, row area | 200.0 | um2 | at most 60000, met |" in text
+    assert "![Layout of r2r_dac8](datasheet/layout.png)" in text
+    assert "| SPAN |  | input | analog | met4 | bottom and top |" in text
+    assert "| NORTH |  | inout | power | met4, met5 | top |" in text
+    assert "The largest difference is 0 % of the sign-off's figure" in text
+    assert "no layout yet" not in text
 
 
-def test_comparison_tolerances(limits):
-    print("checking the tolerances of the comparison with the sign-off: 0.01 LSB and 1 %")
+def test_comparison_tolerance(limits, tmp_path):
+    print("checking that a worst figure agrees with the sign-off's within 0.1 % and not beyond")
     data = summary.read_summary(STANDIN, limits)
-    linear = data["parameters"]["check_linearity_tt"]["points"][0]["values"]
-    settle = data["parameters"]["check_settling_tt"]["points"][0]["values"]["t_settle_us"]
-    values = {"dnl": linear["dnl_max_lsb"] + 0.009, "inl": linear["inl_max_lsb"] - 0.011,
-              "settling": settle * 1.02}
-    agrees = {row["row"]: row["agrees"] for row in compare.agreement(data, values)}
-    assert agrees == {"dnl": True, "inl": False, "settling": False}
+    facts = {"area": {"area": 44088.2997}}
+    close = fake_compare(limits, data, facts, factor=1.0009)
+    assert all(row["agrees"] for row in close["rows"]), close["rows"]
+    far = fake_compare(limits, data, facts, factor=1.0011)
+    assert not any(row["agrees"] for row in far["rows"])
+    assert {row["row"] for row in far["rows"]} == {row["name"] for row in limits["rows"]}
+
+    # the point of each row is the datasheet's worst
+    dnl = next(row for row in close["rows"] if row["row"] == "dnl")
+    worst = report.worst_point(limits["rows"][0], data["parameters"]["dnl"]["points"])
+    assert dnl["at"] == report.point_label(worst) and dnl["datasheet"] == worst["values"]["dnl_max_lsb"]
+
+
+def test_comparison_reads_signoff_values(limits, tmp_path):
+    print("checking the reader of the sign-off's values.csv at every kind of point, and its refusals")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "dnl,ss_rlow temp=-40 vdd=3.6,0.00307599,LSB,layout\n"
+                    'monotonic,"ff, mean of 40 samples",1.0,yield,layout\n'
+                    "area,the bounding box of r2r_dac8,44088.2997,um2,layout\n"
+                    "pair_offset,\"tt, sigma of 30 samples\",3.5,mV,layout\n")
+    values = compare.read_values(path)
+    assert values[("dnl", ("ss_rlow", -40.0, 3.6))]["value"] == 0.00307599
+    assert values[("monotonic", ("ff",))]["value"] == 1.0
+    assert values[("area", ("area",))]["value"] == 44088.2997
+    assert len(values) == 3
+
+    # a row without a figure at the datasheet's worst point
+    data = summary.read_summary(STANDIN, limits)
+    with pytest.raises(DatasheetError, match="the sign-off has no figure of row dnl at"):
+        compare.agreement(limits, data, values, {"area": {"area": 1.0}})
+
+    # a word for a number
+    path.write_text("row,where,value,unit,netlist\ndnl,tt temp=27 vdd=3.0,n/a,LSB,layout\n")
+    with pytest.raises(DatasheetError, match="line 2: row dnl has value 'n/a'"):
+        compare.read_values(path)
+    with pytest.raises(DatasheetError, match="missing"):
+        compare.read_values(tmp_path / "none.csv")
+
+
+def test_signoff_must_have_run_the_same_netlist(tmp_path):
+    print("checking that a sign-off run of another netlist is refused, naming the run")
+    netlist = tmp_path / "r2r_dac8.spice"
+    netlist.write_text("* r2r_dac8, extracted by Magic\n.subckt r2r_dac8 A B\nR1 A B 1k\n.ends r2r_dac8\n")
+    folder = tmp_path / "signoff"
+    for run, body in (("tt_temp_27_vdd_3.0", "R1 A B 1k"), ("ss_temp_27_vdd_3.0", "R1 A B 1k")):
+        (folder / "spec" / "linearity" / run).mkdir(parents=True)
+        (folder / "spec" / "linearity" / run / "cells.spice").write_text(
+            f"* The cells of bench linearity\n* r2r_dac8, extracted by Magic\n.subckt r2r_dac8 A B\n{body}\n"
+            ".ends r2r_dac8\n")
+    assert compare.check_signoff_netlist(folder, ["linearity"], netlist) == 1
+
+    # one run of another netlist
+    (folder / "spec" / "linearity" / "ss_temp_27_vdd_3.0" / "cells.spice").write_text(
+        ".subckt r2r_dac8 A B\nR1 A B 2k\n.ends r2r_dac8\n")
+    with pytest.raises(DatasheetError, match="ss_temp_27_vdd_3.0 simulated another netlist"):
+        compare.check_signoff_netlist(folder, ["linearity"], netlist)
+
+    # a bench without runs
+    with pytest.raises(DatasheetError, match="has no runs of bench settling"):
+        compare.check_signoff_netlist(folder, ["settling"], netlist)
+
+
+# the extracted netlist
+
+def test_extracted_netlist_must_be_newer_than_layout(tmp_path):
+    print("checking that a missing or stale extraction is refused and a fresh one taken")
+    netlist, gds = tmp_path / "r2r_dac8.spice", tmp_path / "r2r_dac8.gds"
+    with pytest.raises(DatasheetError, match="missing, so run make extract first"):
+        source.extracted_netlist(netlist, gds)
+    netlist.write_text(".subckt r2r_dac8 A B\nR1 A B 1k\n.ends r2r_dac8\n")
+    with pytest.raises(DatasheetError, match="r2r_dac8.gds is missing"):
+        source.extracted_netlist(netlist, gds)
+    gds.write_bytes(b"layout")
+
+    # older than the layout
+    os.utime(netlist, (1000, 1000))
+    os.utime(gds, (2000, 2000))
+    with pytest.raises(DatasheetError, match="is older than"):
+        source.extracted_netlist(netlist, gds)
+    os.utime(netlist, (3000, 3000))
+    assert source.extracted_netlist(netlist, gds) == netlist
+
+    # another block
+    netlist.write_text(".subckt other A B\nR1 A B 1k\n.ends other\n")
+    os.utime(netlist, (3000, 3000))
+    with pytest.raises(DatasheetError, match="has no subcircuit r2r_dac8"):
+        source.extracted_netlist(netlist, gds)
+
+
+def test_cace_deck_must_include_the_extraction(tmp_path, monkeypatch):
+    print("checking that a CACE deck including another netlist of the block is refused")
+    monkeypatch.setattr(cace_run, "ROOT", tmp_path)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt r2r_dac8 A B\nR1 A B 1k\n.ends r2r_dac8\n")
+    target = cace_run.place_netlist(extracted)
+    assert target.read_text() == extracted.read_text()
+    deck = tmp_path / "run" / "parameters" / "dnl" / "run_0" / "tb_linearity.spice"
+    deck.parent.mkdir(parents=True)
+    deck.write_text(f"* deck\n.include /corners/tt.spice\n.include {target.resolve()}\n.end\n")
+    assert cace_run.check_netlist(tmp_path / "run", extracted) == 1
+
+    # the schematic's netlist
+    deck.write_text("* deck\n.include /work/build/spice/r2r_dac8.spice\n.end\n")
+    with pytest.raises(DatasheetError, match="includes"):
+        cace_run.check_netlist(tmp_path / "run", extracted)
+
+    # CACE extracted the layout itself
+    deck.write_text(f"* deck\n.include {target.resolve()}\n.end\n")
+    target.write_text(".subckt r2r_dac8 A B\nR1 A B 1.1k\n.ends r2r_dac8\n")
+    with pytest.raises(DatasheetError, match="so CACE extracted the layout itself"):
+        cace_run.check_netlist(tmp_path / "run", extracted)
+
+
+# the LEF pin table, the area and the picture
+
+EDGES_BOXES = [(0, -1, 20, 9)]
+
+
+def write_gds(path, cell, boxes, child=None):
+    """A GDS of one cell with boxes in um on metal1, and a child cell of boxes placed at an offset."""
+    import klayout.db as db
+    gds = db.Layout()
+    gds.dbu = 0.001
+    top = gds.create_cell(cell)
+    metal = gds.layer(68, 20)
+    for box in boxes:
+        top.shapes(metal).insert(db.DBox(*box))
+    if child:
+        below = gds.create_cell("child")
+        for box in child["boxes"]:
+            below.shapes(metal).insert(db.DBox(*box))
+        top.insert(db.DCellInstArray(below.cell_index(), db.DTrans(db.DVector(*child["at"]))))
+    gds.write(str(path))
+    return path
+
+
+def test_lef_pin_table_reads_every_edge():
+    print("checking the pin table of edges.lef: a pin on each edge, one spanning the block, one inside")
+    lef = layout.read_lef(LEF_CASES / "edges.lef", "edges")
+    assert lef["box"] == (0.0, -1.0, 20.0, 9.0) and lef["size"] == (20.0, 10.0)
+    assert "A" not in lef["pins"]
+    ports = ["WEST", "EAST", "SOUTH", "NORTH", "SPAN", "INNER"]
+    rows = {row["pin"]: row for row in layout.pin_rows(lef, ports)}
+    edges = {name: row["edge"] for name, row in rows.items()}
+    assert edges == {"WEST": "left", "EAST": "right", "SOUTH": "bottom", "NORTH": "top",
+                     "SPAN": "bottom and top", "INNER": "left, 2.000 um inside"}
+    assert rows["NORTH"]["layers"] == ["met4", "met5"] and rows["EAST"]["layers"] == ["met2"]
+    assert (rows["EAST"]["direction"], rows["EAST"]["use"]) == ("output", "analog")
+    assert (rows["SOUTH"]["direction"], rows["SOUTH"]["use"]) == ("inout", "ground")
+
+
+def test_lef_without_pins_or_with_garbled_rect_fails():
+    print("checking that a LEF without PIN sections, or with a garbled RECT, is refused")
+    with pytest.raises(DatasheetError, match="MACRO edges has no PIN section"):
+        layout.read_lef(LEF_CASES / "no_pins.lef", "edges")
+    with pytest.raises(DatasheetError, match=r"garbled_rect.lef, line 33: .* is not 4 numbers"):
+        layout.read_lef(LEF_CASES / "garbled_rect.lef", "edges")
+    with pytest.raises(DatasheetError, match="has no MACRO r2r_dac8"):
+        layout.read_lef(LEF_CASES / "edges.lef", "r2r_dac8")
+
+
+def test_lef_missing_or_short_of_a_port_fails(tmp_path):
+    print("checking that a missing LEF, or one without a pin of a port, is refused")
+    with pytest.raises(DatasheetError, match="missing, so the pin table cannot be made"):
+        layout.read_lef(tmp_path / "none.lef", "edges")
+    lef = layout.read_lef(LEF_CASES / "edges.lef", "edges")
+    with pytest.raises(DatasheetError, match="has no PIN for port VREFH"):
+        layout.pin_rows(lef, ["WEST", "VREFH"])
+    with pytest.raises(DatasheetError, match="has PIN EAST, NORTH, SPAN, INNER, which"):
+        layout.pin_rows(lef, ["WEST", "SOUTH"])
+
+
+def test_edge_picker_takes_the_nearer_edge():
+    print("checking the edge picker with unequal distances to two edges, in both orders")
+    box = (0.0, 0.0, 10.0, 10.0)
+    assert layout.edge_of((1.0, 2.0, 2.0, 3.0), box) == (["left"], 1.0)
+    assert layout.edge_of((2.0, 1.0, 3.0, 2.0), box) == (["bottom"], 1.0)
+    assert layout.edge_of((7.5, 8.0, 9.0, 9.5), box) == (["top"], 0.5)
+    assert layout.edge_of((8.0, 7.5, 9.5, 9.0), box) == (["right"], 0.5)
+
+    # equal distances name both edges, and a rectangle outside the box is refused
+    assert layout.edge_of((0.0, 0.0, 1.0, 1.0), box) == (["left", "bottom"], 0.0)
+    with pytest.raises(DatasheetError, match="reaches outside"):
+        layout.edge_of((-1.0, 2.0, 1.0, 3.0), box)
+
+
+def test_area_reader_against_hand_number(tmp_path):
+    print("checking the area of a GDS with a child cell against its bounding box worked by hand")
+    path = write_gds(tmp_path / "tiny.gds", "tiny", [(0, 0, 10, 5), (2, -1, 3, 7)],
+                     {"boxes": [(0, 0, 1, 1)], "at": (20, 0)})
+
+    # x from 0 to 21 and y from -1 to 7
+    area = layout.read_area(path, "tiny")
+    assert area["box"] == pytest.approx((0.0, -1.0, 21.0, 7.0))
+    assert (area["width"], area["height"]) == pytest.approx((21.0, 8.0))
+    assert area["area"] == pytest.approx(168.0)
+
+
+def test_missing_or_garbled_gds_fails(tmp_path):
+    print("checking that a missing GDS, a garbled one, or one without the block's cell is refused")
+    with pytest.raises(DatasheetError, match="missing, so the area cannot be read"):
+        layout.read_area(tmp_path / "none.gds", "tiny")
+    with pytest.raises(DatasheetError, match="missing"):
+        layout.layout_facts(LEF_CASES / "edges.lef", tmp_path / "none.gds", "edges")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("no GDS at all\n")
+    with pytest.raises(DatasheetError, match="garbled"):
+        layout.read_area(garbled, "tiny")
+    other = write_gds(tmp_path / "other.gds", "other", [(0, 0, 1, 1)])
+    with pytest.raises(DatasheetError, match="has no cell tiny"):
+        layout.read_area(other, "tiny")
+
+
+def test_layout_facts_need_lef_of_the_gds(tmp_path):
+    print("checking that the LEF's SIZE must be the GDS's bounding box")
+    fits = write_gds(tmp_path / "edges.gds", "edges", EDGES_BOXES)
+    ports = ["WEST", "EAST", "SOUTH", "NORTH", "SPAN", "INNER"]
+    facts = layout.layout_facts(LEF_CASES / "edges.lef", fits, "edges", ports)
+    assert facts["area"]["area"] == pytest.approx(200.0) and len(facts["pins"]) == 6
+    with pytest.raises(DatasheetError, match="missing, so the pin table"):
+        layout.layout_facts(tmp_path / "none.lef", fits, "edges")
+    wider = write_gds(tmp_path / "wider.gds", "edges", [(0, -1, 21, 9)])
+    with pytest.raises(DatasheetError, match="so the LEF is not of this layout"):
+        layout.layout_facts(LEF_CASES / "edges.lef", wider, "edges")
+
+
+def test_layout_picture_is_small(tmp_path):
+    print("checking that KLayout draws the layout without a display into a small PNG")
+    path = write_gds(tmp_path / "tiny.gds", "tiny", [(0, 0, 10, 5), (2, -1, 3, 7)])
+    image = layout.draw_layout(path, tmp_path / "tiny.png", "tiny")
+    assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 0 < image.stat().st_size < 300 * 1024
 
 
 # the post script behind CACE

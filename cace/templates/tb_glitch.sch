@@ -69,16 +69,6 @@ C {code_shown.sym} -200 800 0 0 {name=cace only_toplevel=false value="* CACE run
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .include CACE\{DUT_path\}
-.include CACE\{root\}/build/spice/r2r_ladder8.spice
-.include CACE\{root\}/build/spice/sw_term.spice
-.include CACE\{root\}/build/spice/sw_bit0.spice
-.include CACE\{root\}/build/spice/sw_bit1.spice
-.include CACE\{root\}/build/spice/sw_bit2.spice
-.include CACE\{root\}/build/spice/sw_bit3.spice
-.include CACE\{root\}/build/spice/sw_bit4.spice
-.include CACE\{root\}/build/spice/sw_bit5.spice
-.include CACE\{root\}/build/spice/sw_bit6.spice
-.include CACE\{root\}/build/spice/sw_bit7.spice
 .control
 wrdata CACE\{filename\}_CACE\{N\}.data v(out)
 .endc"}

@@ -2,17 +2,20 @@
 
 import csv
 import os
+import shutil
 import subprocess
 import time
 from datetime import datetime, timezone
 from pathlib import Path
 
+from lusgen.datasheet.source import netlist_lines
 from lusgen.datasheet.spec import BLOCK, ROOT, DatasheetError, parameters, point_label, relative, run_count
 from lusgen.datasheet.summary import new_summary
+from lusgen.datasheet.templates import SOURCE
 from lusgen.datasheet.write_yaml import DISPLAY, YAML, datasheet
 
 RUNS = Path("build") / "cace" / "runs"
-NETLIST = Path("build") / "cace" / "netlist" / "schematic"
+NETLIST = Path("build") / "cace" / "netlist" / SOURCE
 HOME = Path("build") / "cace" / "home"
 CONDITIONS = {"corner": "corner", "temperature": "temp", "vdd": "vdd"}
 KEPT_RUNS = 3
@@ -148,20 +151,37 @@ def read_cace_run(folder, limits):
     return found
 
 
-def netlist_lines(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    return [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+def place_netlist(extracted, netlist=NETLIST):
+    """Copy the extraction to where CACE looks for its pex netlist.
+
+    CACE extracts the layout with Magic itself unless it finds a netlist there newer than the
+    layout, so the fresh copy keeps it from doing so.
+    """
+    target = ROOT / netlist / f"{BLOCK}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(extracted, target)
+    return target
 
 
-def check_netlist():
-    """CACE netlists the block's sheet itself, and must get the netlist that the sign-off runs."""
-    ours = ROOT / NETLIST / f"{BLOCK}.spice"
-    theirs = ROOT / "build" / "spice" / f"{BLOCK}.spice"
-    if netlist_lines(ours) != netlist_lines(theirs):
-        raise DatasheetError(f"CACE's netlist {relative(ours)} differs from {relative(theirs)}, so run "
-                             "make schematics")
+def check_netlist(folder, extracted, netlist=NETLIST):
+    """CACE must have kept the copy of the extraction and included it in every deck it ran."""
+    target = ROOT / netlist / f"{BLOCK}.spice"
+    if netlist_lines(target) != netlist_lines(extracted):
+        raise DatasheetError(f"CACE's netlist {relative(target)} differs from {relative(extracted)}, so CACE "
+                             "extracted the layout itself")
+    decks = sorted(Path(folder).glob("parameters/*/run_*/**/tb_*.spice"))
+    if not decks:
+        raise DatasheetError(f"CACE left no deck in {relative(folder)}")
+    wanted = str(target.resolve())
+    for deck in decks:
+        included = [line.split()[1] for line in deck.read_text().splitlines()
+                    if line.split()[:1] == [".include"] and len(line.split()) > 1]
+        blocks = [path for path in included if Path(path).name == f"{BLOCK}.spice"]
+        if blocks != [wanted]:
+            found = ", ".join(blocks) or "no netlist of the block"
+            raise DatasheetError(f"CACE's deck {relative(deck)} includes {found}, where {relative(target)} "
+                                 "belongs")
+    return len(decks)
 
 
 def tool_version(command):
@@ -179,10 +199,12 @@ def tool_version(command):
     return line.split(" : ")[0]
 
 
-def run_cace(limits, jobs, cace="cace", log=Path("build") / "datasheet" / "cace.log"):
-    """Run CACE on every parameter and return the summary, or raise naming what failed."""
+def run_cace(limits, jobs, extracted, source, cace="cace", log=Path("build") / "datasheet" / "cace.log"):
+    """Run CACE on every parameter with the extraction as its pex netlist and return the summary."""
     version = tool_version([cace, "--version"])
     ngspice = tool_version(["ngspice", "--version"])
+    target = place_netlist(extracted)
+    print(f"datasheet: copied {relative(extracted)} to {relative(target)}", flush=True)
     runs = ROOT / RUNS
     runs.mkdir(parents=True, exist_ok=True)
     before = {path.name for path in runs.iterdir()}
@@ -192,7 +214,7 @@ def run_cace(limits, jobs, cace="cace", log=Path("build") / "datasheet" / "cace.
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, HOME=str(home), PDK="sky130A", COLUMNS="160", OMP_NUM_THREADS="1")
     environment.setdefault("PDK_ROOT", "/opt/pdk")
-    command = [cace, str(YAML.relative_to(ROOT)), "-j", str(jobs), "-s", "schematic",
+    command = [cace, str(YAML.relative_to(ROOT)), "-j", str(jobs), "-s", SOURCE,
                "--run-path", str(RUNS), "--max-runs", str(KEPT_RUNS), "--no-progress-bar",
                "--parallel-parameters", str(PARALLEL_PARAMETERS)]
     shown = "cace " + " ".join(command[1:])
@@ -222,11 +244,12 @@ def run_cace(limits, jobs, cace="cace", log=Path("build") / "datasheet" / "cace.
 
     # read every parameter, a failed limit being a result
     found = read_cace_run(folder, limits)
-    check_netlist()
+    decks = check_netlist(folder, extracted)
+    print(f"datasheet: all {decks} decks of the run include {relative(target)}", flush=True)
     if code not in (0, 2):
         raise DatasheetError(f"CACE exited with status {code} though every parameter finished; see {log}")
     summary = new_summary({"name": "CACE", "command": shown, "version": version, "ngspice": ngspice,
                            "date": date.isoformat(timespec="seconds"), "seconds": round(seconds, 1),
-                           "jobs": jobs, "runs": run_count(limits), "folder": relative(folder)})
+                           "jobs": jobs, "runs": run_count(limits), "folder": relative(folder)}, source)
     summary["parameters"] = found
     return summary

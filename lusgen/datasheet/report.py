@@ -2,11 +2,14 @@
 
 from pathlib import Path
 
+from lusgen.datasheet.layout import layout_value
 from lusgen.datasheet.spec import BLOCK, CHECK_POINT, COMPANIONS, DatasheetError, parameters, point_label
+from lusgen.datasheet.templates import SOURCE
 from lusgen.datasheet.write_yaml import PINS
 
 RUNNER_NAMES = {"CACE": "CACE", "stand-in": "plain ngspice stand-in"}
-PLOTS = {"linearity": "linearity.png", "settling": "settling.png", "corners": "corners.png"}
+PLOTS = {"linearity": "linearity.png", "settling": "settling.png", "corners": "corners.png",
+         "layout": "layout.png"}
 
 
 def figure_text(value):
@@ -124,27 +127,85 @@ def markdown(table):
 def comparison_table(compare):
     rows = []
     for row in compare["rows"]:
-        rows.append([row["row"], f"{row['datasheet']:.6g}", f"{row['signoff']:.6g}", row["unit"],
-                     f"{row['difference']:+.2g}", row["tolerance"], "yes" if row["agrees"] else "no"])
-    header = ["Row", compare["runner"], "Sign-off", "Unit", "Difference", "Allowed", "Agrees"]
+        rows.append([row["row"], row["at"], f"{row['datasheet']:.6g}", f"{row['signoff']:.6g}", row["unit"],
+                     f"{row['difference']:+.2g}", f"{100 * row['relative']:+.2g} %",
+                     "yes" if row["agrees"] else "no"])
+    header = ["Row", "At", "Datasheet", "Sign-off", "Unit", "Difference", "Relative", "Agrees"]
     return {"header": header, "rows": rows}
 
 
-def runner_text(runner):
+def largest_difference(compare):
+    return max(compare["rows"], key=lambda row: abs(row["relative"]))
+
+
+def tree_text(source):
+    if source["changed_files"] is None:
+        return "not known, since git could not be asked"
+    if source["changed_files"] == 0:
+        return "none"
+    return f"{source['changed_files']} files changed or added since the commit"
+
+
+def source_table(source):
+    """Which netlist the run simulated, from which commit, and the command."""
+    return {"header": ["Item", "Value"], "rows": [
+        ["Netlist", f"`{source['netlist']}`"],
+        ["Made by", f"`{source['extract']}` (make extract), with capacitance and without wire resistance"],
+        ["SHA-256 of the netlist, first 16 digits", f"`{source['sha256'][:16]}`"],
+        ["Commit", f"`{source['commit']}`" if source["commit"] else "not known"],
+        ["Uncommitted changes", tree_text(source)],
+        ["Command", f"`{source['make']}`"],
+    ]}
+
+
+def pin_table(facts):
+    rows = []
+    for pin in facts["pins"]:
+        rows.append([pin["pin"], PINS[pin["pin"]]["description"] if pin["pin"] in PINS else "",
+                     pin["direction"], pin["use"], ", ".join(pin["layers"]), pin["edge"]])
+    return {"header": ["Pin", "Description", "Direction", "Use", "Metal", "Edge"], "rows": rows}
+
+
+def layout_rows(limits, facts):
+    """Each layout row with its figure and whether it meets its limit."""
+    rows = []
+    for row in limits["rows"]:
+        if row["kind"] == "layout":
+            value = layout_value(row, facts)
+            met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+            rows.append({"row": row, "value": value, "met": met or row["stretch"],
+                         "status": status_text(row, value)})
+    return rows
+
+
+def layout_table(limits, facts):
+    area = facts["area"]
+    rows = [["Width", f"{area['width']:.3f}", "um", ""], ["Height", f"{area['height']:.3f}", "um", ""]]
+    for entry in layout_rows(limits, facts):
+        row = entry["row"]
+        rows.append([f"Area, row {row['name']}", f"{entry['value']:.1f}", row["unit"],
+                     f"{limit_text(row)}, {entry['status']}"])
+    return {"header": ["Figure", "Value", "Unit", "Limit"], "rows": rows}
+
+
+def runner_text(runner, source):
     minutes, seconds = divmod(round(runner["seconds"]), 60)
     took = f"{minutes} min {seconds} s" if minutes else f"{seconds} s"
     if runner["name"] == "CACE":
         what = [
-            f"CACE ran every parameter of `cace/{BLOCK}.yaml` on the schematic. For each point it filled "
-            "in a template sheet from `cace/templates`, netlisted it with xschem, ran ngspice on it and "
-            "handed the run folder to `cace/scripts/post.py`. That script runs the bench's post script "
-            "from `lusgen.benches`, the same one that the sign-off runs.",
-            "Each template is the bench's sheet as `lusgen.views.xschem` writes it to `xschem/`, with "
-            "one code block added. The block includes the corner's model files, sets the temperature "
-            "and supply, includes the block and its cells from `build/spice`, and writes the result "
-            "file that CACE looks for. The test suite checks that every template begins with its "
-            "committed sheet, so CACE runs the same bench as the sign-off. CACE netlists "
-            f"`xschem/{BLOCK}.sch` itself, and that netlist equals `build/spice/{BLOCK}.spice`.",
+            f"CACE ran every parameter of `cace/{BLOCK}.yaml` with `-s {SOURCE}`, its netlist source with "
+            f"capacitance. It takes that netlist from `build/cace/netlist/{SOURCE}/{BLOCK}.spice`, where "
+            f"`make datasheet` copies `{source['netlist']}` before it starts CACE. CACE extracts the layout "
+            "with Magic itself only when that netlist is older than the GDS, so it keeps the copy. The run "
+            "checks afterwards that the copy is unchanged and that every deck includes it.",
+            "For each point CACE filled in a template sheet from `cace/templates`, netlisted it with "
+            "xschem, ran ngspice on it and handed the run folder to `cace/scripts/post.py`. That script "
+            "runs the bench's post script from `lusgen.benches`, the same one that the sign-off runs. "
+            "Each template is the bench's sheet as `lusgen.views.xschem` writes it to `xschem/`, with one "
+            "code block added. The block includes the corner's model files, sets the temperature and "
+            "supply, includes the extracted block and writes the result file that CACE looks for. The "
+            "test suite checks that every template begins with its committed sheet, so CACE runs the "
+            "same bench as the sign-off.",
             "CACE keeps four significant digits of each figure in its simulation summary, and the "
             "tables show those. The parameters run one at a time, each with its simulations in "
             "parallel, because CACE 2.13 swaps its standard output while a post script runs, and "
@@ -152,8 +213,8 @@ def runner_text(runner):
         ]
     else:
         what = ["The plain ngspice stand-in ran in place of CACE. It ran the decks that xschem "
-                "netlisted from the sheets in `xschem/`, with the same model, corner and cell lines as "
-                "CACE's templates, and the same post scripts."]
+                "netlisted from the sheets in `xschem/`, with the same model and corner lines as "
+                f"CACE's templates, `{source['netlist']}` included as the block, and the same post scripts."]
     table = {"header": ["Item", "Value"], "rows": [
         ["Runner", RUNNER_NAMES[runner["name"]]],
         ["Version", runner["version"]],
@@ -170,43 +231,68 @@ def runner_text(runner):
     return what, table
 
 
-def left_out_text(limits):
-    lines = []
-    for row in limits["rows"]:
-        if row["kind"] == "layout":
-            lines.append(f"The {row['name']} row asks for a {row['about']} of {limit_text(row)} "
-                         f"{row['unit']}. It is a figure of the layout, and {BLOCK} has no layout yet, so "
-                         "neither CACE nor the stand-in has an area to read. The sign-off keeps the row "
-                         "pending.")
-    return lines
+def commit_text(source):
+    if not source["commit"]:
+        return "from a work tree whose commit git could not tell"
+    if source["changed_files"]:
+        return (f"from commit `{source['commit']}` with uncommitted changes in {source['changed_files']} "
+                "files, so the commit alone does not give these figures")
+    return f"from commit `{source['commit']}`"
 
 
-def document(limits, summary, compare, plots=PLOTS):
+def comparison_text(compare):
+    largest = largest_difference(compare)
+    return (f"The largest difference is {100 * abs(largest['relative']):.3g} % of the sign-off's figure, in "
+            f"row {largest['row']} at {largest['at']}. Rows that differ by more than "
+            f"{100 * compare['tolerance']:g} %: "
+            f"{', '.join(row['row'] for row in compare['rows'] if not row['agrees']) or 'none'}.")
+
+
+def document(limits, summary, compare, facts, plots=PLOTS):
     """The text of doc/datasheet.md."""
-    runner = summary["runner"]
+    runner, source = summary["runner"], summary["source"]
     found = tables(limits, summary)
-    what, run_table = runner_text(runner)
+    what, run_table = runner_text(runner, source)
     point = point_label(CHECK_POINT)
     grid = next(row for row in limits["rows"] if row["kind"] == "grid")
     mismatch = next((row for row in limits["rows"] if row["kind"] == "mismatch"), None)
-    ports = {"header": ["Port", "Direction", "Description"],
-             "rows": [[name, pin["direction"], pin["description"]] for name, pin in PINS.items()]}
+    benches = sorted({row["bench"] for row in limits["rows"] if row["kind"] != "layout"})
     lines = [
         f"# {BLOCK} datasheet",
         "",
         f"{BLOCK} is an 8-bit R-2R DAC on sky130A. Each data bit drives one 2R leg of a resistor ladder "
         "from VREFH or VREFL through a pair of thick-oxide switches, and OUT is the ladder's unbuffered "
-        "output. Every figure here comes from the schematic netlists with 2 pF on OUT. VREFH is tied "
-        "to VDD and VREFL to ground, except in the multiplier bench, which holds VREFL at VDD/2 and "
-        "sweeps VREFH.",
+        f"output. Every figure here comes from the extracted netlist of the layout, `{source['netlist']}`, "
+        "with 2 pF on OUT. VREFH is tied to VDD and VREFL to ground, except in the multiplier bench, "
+        "which holds VREFL at VDD/2 and sweeps VREFH.",
         "",
-        f"This datasheet was made by **{RUNNER_NAMES[runner['name']]}** on {runner['date'][:10]}. "
-        "You can make it again "
-        "with `make datasheet JOBS=6`, and with the plain ngspice stand-in by adding `STANDIN=1`.",
+        f"This datasheet was made by **{RUNNER_NAMES[runner['name']]}** on {runner['date'][:10]} "
+        f"{commit_text(source)}. You can make it again with `make extract` and then `make datasheet JOBS=6`, "
+        "and with the plain ngspice stand-in by adding `STANDIN=1`. `make datasheet` is not part of CI.",
         "",
-        "## Ports",
+        "## Netlist",
         "",
-        markdown(ports),
+        f"The netlist is the flat extraction that `{source['extract']}` writes. It holds the "
+        "capacitance of the wiring and no wire resistance. The sign-off's rows of the block run on the "
+        "same file.",
+        "",
+        markdown(source_table(source)),
+        "",
+        "## Layout",
+        "",
+        f"The area is the bounding box of cell {BLOCK} in `{facts['gds']}`, read with KLayout.",
+        "",
+        markdown(layout_table(limits, facts)),
+        "",
+        f"![Layout of {BLOCK}](datasheet/{plots['layout']})",
+        "",
+        "## Pins",
+        "",
+        f"Direction, use, metal and edge come from the LEF abstract `{facts['lef']}`. The edge is the side "
+        "of the block's box, SIZE placed at ORIGIN, nearest to the pin's rectangles. A pin that spans "
+        "the block reaches both edges.",
+        "",
+        markdown(pin_table(facts)),
         "",
         "## How the figures were made",
         "",
@@ -239,8 +325,8 @@ def document(limits, summary, compare, plots=PLOTS):
         "",
         "## DNL and INL against code",
         "",
-        f"The plot shows DNL and INL at {point} and at the points where the largest DNL and the largest "
-        "INL occur.",
+        f"The plot shows DNL and INL of the extracted block at {point}, and at the points where the "
+        "largest DNL and the largest INL occur.",
         "",
         f"![DNL and INL against code](datasheet/{plots['linearity']})",
         "",
@@ -251,25 +337,27 @@ def document(limits, summary, compare, plots=PLOTS):
         "",
         f"![Settling of both full-scale steps](datasheet/{plots['settling']})",
         "",
-        f"## Against the sign-off at {point}",
+        "## Against the sign-off",
         "",
-        f"The sign-off's grid holds no 3.3 V point, so both ran one point of their own there. The "
-        f"datasheet's figures come from its parameters check_linearity_tt and check_settling_tt, and "
-        f"the sign-off's from `{compare['command']}` ({compare['version']}, {compare['date']}), whose runs "
-        f"are in `{compare['folder']}`. DNL and INL must agree within 0.01 LSB and settling within 1 %.",
+        "Each row's worst figure is set beside the sign-off's figure at the same point, from "
+        f"`{compare['values']}`. That is the sign-off's last run, which does not record its commit, so "
+        f"the datasheet checks its netlist. Every run of its benches {', '.join(benches[:-1])} and "
+        f"{benches[-1]} in "
+        f"`{compare['folder']}` simulated `{source['netlist']}`, line for line. The area is compared with "
+        f"the bounding box that the sign-off reads. A figure agrees when it is within "
+        f"{100 * compare['tolerance']:g} % of the sign-off's, which allows for the four significant "
+        "digits that CACE keeps.",
         "",
         markdown(comparison_table(compare)),
         "",
-        "## Rows left out",
-        "",
-        *left_out_text(limits),
+        comparison_text(compare),
         "",
     ]
     return "\n".join(lines)
 
 
-def write_document(path, limits, summary, compare, plots=PLOTS):
+def write_document(path, limits, summary, compare, facts, plots=PLOTS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(document(limits, summary, compare, plots))
+    path.write_text(document(limits, summary, compare, facts, plots))
     return path

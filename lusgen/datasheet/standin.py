@@ -8,27 +8,24 @@ from pathlib import Path
 from lusgen.datasheet.cace_hook import post_script
 from lusgen.datasheet.cace_run import tool_version
 from lusgen.datasheet.corners import library_lines
-from lusgen.datasheet.spec import (BLOCK, ROOT, DatasheetError, corner, parameters, point_label,
-                                   relative)
+from lusgen.datasheet.spec import ROOT, DatasheetError, corner, parameters, point_label, relative
 from lusgen.datasheet.summary import new_summary
-from lusgen.datasheet.templates import CELLS
 from lusgen.benches.deck import with_cells
 from lusgen.spice import run_batch
 
 FOLDER = Path("build") / "datasheet" / "standin"
 BENCHES = Path("build") / "benches"
-SPICE = Path("build") / "spice"
 SPICEINIT = ROOT / "cace" / "spiceinit"
 
 
-def deck(bench, limits, point, seed=None, benches=BENCHES, spice=SPICE):
+def deck(bench, limits, point, extracted, seed=None, benches=BENCHES):
     """The xschem deck of a bench with the lines that CACE's template adds, filled in."""
     place = corner(limits, point["corner"])
     head = [f"* stand-in run of tb_{bench} at {point_label(point)}", *library_lines(place, seed is not None)]
     head.append(f".option seed={seed} wnflag=1" if seed is not None else ".option wnflag=1")
     head += [f".temp {point['temp']:g}", f".param vdd={point['vdd']:g}"]
-    return with_cells(ROOT / benches / f"tb_{bench}.spice", head, ROOT / spice, [BLOCK, *CELLS],
-                      DatasheetError)
+    return with_cells(ROOT / benches / f"tb_{bench}.spice", head, Path(extracted).parent,
+                      [Path(extracted).stem], DatasheetError)
 
 
 def run_deck(task):
@@ -39,7 +36,7 @@ def run_deck(task):
     return post_script(task["bench"], folder, task["vdd"])
 
 
-def tasks(limits, folder):
+def tasks(limits, folder, extracted):
     """One run for each bench and point that some parameter needs, and for each mismatch sample."""
     found = {}
     for entry in parameters(limits).values():
@@ -59,7 +56,7 @@ def tasks(limits, folder):
                 label += f"_seed_{seed}" if seed is not None else ""
                 run = Path(folder) / entry["bench"] / label
                 found[key] = {"bench": entry["bench"], "vdd": base["vdd"], "folder": run,
-                              "deck": deck(entry["bench"], limits, base, seed)}
+                              "deck": deck(entry["bench"], limits, base, extracted, seed)}
     return found
 
 
@@ -102,11 +99,11 @@ def status(row, points):
     return "Pass"
 
 
-def run_standin(limits, jobs, command, folder=FOLDER):
-    """Run every bench and point with plain ngspice and the post scripts, and return the summary."""
+def run_standin(limits, jobs, command, extracted, source, folder=FOLDER):
+    """Run every bench and point on the extraction with plain ngspice and the post scripts."""
     ngspice = tool_version(["ngspice", "--version"])
     folder = ROOT / folder
-    runs = tasks(limits, folder)
+    runs = tasks(limits, folder, extracted)
     print(f"stand-in: {len(runs)} ngspice runs on {jobs} cores in {relative(folder)}", flush=True)
     date = datetime.now(timezone.utc).astimezone()
     start = time.monotonic()
@@ -129,6 +126,6 @@ def run_standin(limits, jobs, command, folder=FOLDER):
 
     summary = new_summary({"name": "stand-in", "command": command, "version": ngspice, "ngspice": ngspice,
                            "date": date.isoformat(timespec="seconds"), "seconds": round(seconds, 1),
-                           "jobs": jobs, "runs": len(runs), "folder": relative(folder)})
+                           "jobs": jobs, "runs": len(runs), "folder": relative(folder)}, source)
     summary["parameters"] = assemble(limits, done, runs)
     return summary

@@ -4,9 +4,10 @@ import json
 import math
 from pathlib import Path
 
+from lusgen.datasheet.source import check_source
 from lusgen.datasheet.spec import BLOCK, DatasheetError, parameters, point_label
 
-FORMAT = "lusgen datasheet summary 1"
+FORMAT = "lusgen datasheet summary 2"
 RUNNERS = ("CACE", "stand-in")
 RUNNER_KEYS = ("name", "command", "version", "ngspice", "date", "seconds", "jobs", "runs", "folder")
 STATUSES = ("Pass", "Fail")
@@ -34,6 +35,7 @@ def check_summary(summary, limits, source):
         raise DatasheetError(f"{source}: the runner lacks one of {', '.join(RUNNER_KEYS)}")
     if runner["name"] not in RUNNERS:
         raise DatasheetError(f"{source}: runner {runner['name']!r} is neither CACE nor the stand-in")
+    check_source(summary.get("source"), source)
     found = summary.get("parameters")
     if not isinstance(found, dict):
         raise DatasheetError(f"{source} holds no parameters")
@@ -83,5 +85,5 @@ def read_summary(path, limits):
     return check_summary(summary, limits, f"summary {path}")
 
 
-def new_summary(runner):
-    return {"format": FORMAT, "block": BLOCK, "runner": runner, "parameters": {}}
+def new_summary(runner, source):
+    return {"format": FORMAT, "block": BLOCK, "runner": runner, "source": source, "parameters": {}}

@@ -2,9 +2,10 @@
 
 from lusgen.views import xschem
 
-# cells of the block, netlisted by lusgen.build, below the top level that CACE netlists itself
-CELLS = ["r2r_ladder8", "sw_term"] + [f"sw_bit{bit}" for bit in range(xschem.BITS)]
 MISMATCH = "tb_linearity_mismatch"
+
+# CACE's netlist source with capacitance and without wire resistance
+SOURCE = "pex"
 
 
 def header(mismatch=False):
@@ -21,9 +22,8 @@ def header(mismatch=False):
                   ".temp CACE{temperature}",
                   ".param vdd=CACE{vdd}"]
 
-    # include the block and its cells
+    # include the block's flat extraction, which CACE finds under its pex netlists
     lines.append(".include CACE{DUT_path}")
-    lines += [f".include CACE{{root}}/build/spice/{cell}.spice" for cell in CELLS]
 
     # CACE reads a result file of its own, after the bench's control block has run
     lines += [".control", "wrdata CACE{filename}_CACE{N}.data v(out)", ".endc"]

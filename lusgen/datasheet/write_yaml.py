@@ -148,7 +148,7 @@ def datasheet(limits):
         "description": "8-bit R-2R DAC with thick-oxide switches, unbuffered output",
         "PDK": "sky130A",
         "cace_format": CACE_FORMAT,
-        "paths": {"root": "..", "schematic": "xschem", "netlist": "build/cace/netlist",
+        "paths": {"root": "..", "schematic": "xschem", "netlist": "build/cace/netlist", "layout": "build/gds",
                   "templates": "cace/templates", "scripts": "cace/scripts", "runs": "build/cace/runs"},
         "pins": PINS,
         "default_conditions": {
@@ -167,10 +167,12 @@ def left_out(limits):
 
 def yaml_text(limits):
     lines = [f"# {BLOCK} CACE datasheet, written by lusgen.datasheet.write_yaml from {Path(limits['path']).name}",
-             "# Run it with make datasheet, which writes the corner files under build/cace first."]
+             "# Run it with make datasheet, which writes the corner files under build/cace first and",
+             f"# puts the extraction of signoff extract in build/cace/netlist/{templates.SOURCE} for "
+             f"cace -s {templates.SOURCE}."]
     for row in left_out(limits):
-        lines.append(f"# Row {row['name']} ({row['bench']}.{row['figure']}) is left out: {BLOCK} has no "
-                     "layout yet, so there is no area to read.")
+        lines += [f"# Row {row['name']} ({row['bench']}.{row['figure']}) is no CACE parameter. Its bounding box",
+                  "# is read from the GDS with KLayout and given in doc/datasheet.md."]
     return "\n".join(lines + emit(datasheet(limits))) + "\n"
 
 

@@ -23,6 +23,7 @@ The sign-off command is `signoff` (`signoff help` describes it). Only a last lin
 | ngspice | the sizing's switch characterisation, the VREF/3 check, the driver transients and the second simulations |
 | KLayout | the kit's DRC deck, through `signoff` |
 | OpenROAD | reads the LEF abstract with the kit's technology LEF in the tests |
+| OpenVAF | compiles the Verilog-A model `veriloga/r2r_dac8.va` for ngspice |
 | xschem | schematics and testbenches |
 | CACE | the datasheet, installed by `make datasheet` from `cace/requirements.txt` |
 | Python 3.11 | the package, with numpy and pytest from `requirements.txt` in `.venv` |
@@ -39,18 +40,19 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | `schematics` | the xschem symbols and schematics in `xschem/`, typed out by `lusgen.views.xschem` and checked against the committed ones, then xschem's netlists `build/spice/r2r_dac8.spice` and `build/benches/tb_NAME.spice` |
 | `layout`, `gds` | `build/mag/CELL.mag` and `build/gds/CELL.gds` through Magic |
 | `extract` | `build/extracted/CELL.spice` through `signoff extract` |
-| `views` | the hand-over LEF abstract `build/lef/r2r_dac8.lef`, from the layout with Magic's `lef write -hide`. The committed copy `lef/r2r_dac8.lef` must equal it |
+| `views` | the hand-over LEF abstract `build/lef/r2r_dac8.lef`, from the layout with Magic's `lef write -hide` (the committed copy `lef/r2r_dac8.lef` must equal it), and the Verilog-A model compiled by OpenVAF into `build/osdi/r2r_dac8.osdi` |
 | `check-layout` | the layout check on r2r_ladder8 and on the assembled r2r_dac8: a closed p-tap ring on VSS around every resistor body, and exactly the configured number of unit-size dummies at each end of every row |
 | `check-vref-third` | the VREF/3 ladder check on the generated netlist |
 | `check-vref-third-extracted` | the same check on the extracted ladder |
 | `check-switch-timing` | the break-before-make gap, shoot-through current, D-to-LEG delay and mid-scale skew of the extracted switch cells at tt, ss and ff |
 | `check-recompute` | every DNL and INL figure of the last sign-off (each grid point of the dnl and inl rows, the resistance view and every mismatch sample), recomputed by a numpy nodal solve of the extracted ladder and compared with the bench |
+| `check-model` | the linearity and settling benches with the compiled Verilog-A model and with the extracted r2r_dac8, at tt 27 C 3.3 V, ss_rlow -40 C 3.6 V and ff_rhigh 125 C 3.0 V (`doc/model.md`) |
 | `check-benches` | the linearity bench at tt against the nodal solve of the same ladder, and the settling bench against the sizing's estimate |
 | `wires` | `build/wires.md`, the largest wire resistance of each leg and rail of r2r_dac8, from the extraction of its resistance view r2r_dac8_rc |
 | `time-bank-op` | one operating point of the whole switch bank on one core, on the schematic and on the extracted netlists, with their transistor counts and times |
 | `signoff` | `signoff run signoff/r2r_dac8.toml` |
 | `mc400` | 400 fixed-seed mismatch samples of the linearity bench on the extracted r2r_dac8 at tt, 27 C and 3.3 V (seeds 1001 to 1400), and `doc/mc400.md` from them (`JOBS=N` cores). CI does not run it |
-| `datasheet` | the CACE datasheet `doc/datasheet.md` and its plots, from CACE 2.13 in its own environment `.venv-cace` (`JOBS=N` cores, `STANDIN=1` runs plain ngspice in place of CACE). CI does not run it |
+| `datasheet` | the CACE datasheet `doc/datasheet.md` and its plots, from CACE 2.13 in its own environment `.venv-cace` (`JOBS=N` cores, `STANDIN=1` runs plain ngspice in place of CACE), on the extraction of `make extract`, with the pin table of `lef/r2r_dac8.lef`, the area and a picture of the layout, and a comparison with the last sign-off. Run `make extract` and the sign-off first. CI does not run it |
 | `test` | the pytest suite |
 
 Nothing under `build/` is committed.
@@ -77,11 +79,12 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 | break-before-make timing on the extracted sw_bit0 to sw_bit7 | every gap between the off-going and the on-coming gate positive, every bit at tt, ss and ff. The mid-scale skew at tt must stay within its 100 ps target, and at ss and ff it is printed | `.ci/run` after the extraction, and pytest |
 | linearity bench against the nodal solve, and settling bench against the sizing's estimate, at tt, 27 C, 3.0 V | every code within 0.05 LSB, DNL and INL within 0.03 LSB, settling within 20 % | pytest (`tests/test_bench_compare.py`) |
 | wire resistance of each leg and rail of the extracted block | none, a table against 2R | `.ci/run` after the sign-off (`make wires`), and pytest on hand-calculated cases and one ngspice comparison |
+| Verilog-A model against the extracted block, the model's parameters set for each point | every output voltage within 0.05 LSB, the VREFH current at every code within 2 %, the settling time within 10 % | `.ci/run` after the sign-off, the faults model_bits_swapped and model_pole_halved, and pytest |
 | LEF abstract read by OpenROAD with the kit's technology LEF | the macro r2r_dac8 of class BLOCK, the layout's size within 0.0005 um, the 13 pins with their directions and uses | pytest (`tests/test_lef_read.py`), on the committed LEF and on broken copies |
 | sizing | the specification's limits, and a 99th percentile of the largest \|DNL\| at or below 0.5 LSB under mismatch | `make sizing`, which fails when a figure misses |
 
 The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_bit7 and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) on the block's extraction at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. That extraction holds the capacitance of the wiring but not its resistance, because a linearity run with the wire resistance takes more than 10 times as long (`doc/layout.md`). The resistance view r2r_dac8_rc runs the linearity and settling benches at tt, 27 C and 3.0 V as stretch rows. The sign-off also holds the LEF abstract `lef/r2r_dac8.lef` to the layout of r2r_dac8 (its lef check) and to the one that `make views` has just written (its rebuilt check).
 
-The sign-off plants six faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed, end_dummy_missing and ring_unjoined (the ladder ring's two joins to VSS left out of the block) must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block.
+The sign-off plants eight faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed, end_dummy_missing and ring_unjoined (the ladder ring's two joins to VSS left out of the block) must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block. model_bits_swapped (bits 6 and 7 of the Verilog-A model swap their weights) and model_pole_halved (2 pF more at the model's OUT) must fail the model comparison.
 
 The design review of the plan and how each case is covered are in `doc/design_review.rst`. The layout of the block is described in `doc/layout.md`, the measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`, and the 400-sample mismatch study is in `doc/mc400.md`.
