@@ -7,7 +7,6 @@ import math
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,7 +19,9 @@ from lusgen.benches import linearity as linearity_bench
 from lusgen.benches.data import BenchError, read_wrdata
 from lusgen.benches.deck import with_cells
 from lusgen.datasheet.corners import library_lines
-from lusgen.datasheet.spec import LIMITS, DatasheetError, corner, read_limits
+from lusgen.datasheet import plots
+from lusgen.datasheet.source import output_of
+from lusgen.datasheet.spec import LIMITS, DatasheetError, corner, read_limits, relative
 from lusgen.sizing import resistor
 from lusgen.spice import run_batch
 
@@ -481,14 +482,6 @@ def comparison(figures, estimate, bootstrap, model, tails):
 
 # git and tools
 
-def output_of(command):
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except OSError:
-        return None
-    return done.stdout.strip() if done.returncode == 0 else None
-
-
 def ngspice_version():
     found = re.search(r"ngspice-\S+", output_of(["ngspice", "--version"]) or "")
     return found.group(0) if found else None
@@ -498,14 +491,6 @@ def tree_state():
     status = output_of(["git", "status", "--porcelain"])
     return {"commit": output_of(["git", "rev-parse", "--short", "HEAD"]),
             "uncommitted_changes": None if status is None else bool(status)}
-
-
-def relative(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 # run step
@@ -602,16 +587,10 @@ def summarise(args):
 # report step
 
 def pyplot():
-    # matplotlib comes with the datasheet environment, not with the project's
     try:
-        import matplotlib
-    except ImportError:
-        raise MonteCarloError("matplotlib is missing, so run the report through make mc400, whose "
-                              "report step runs in .venv-cace") from None
-    matplotlib.use("Agg")
-    from matplotlib import pyplot as plt
-    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3})
-    return plt
+        return plots.pyplot("the report step of make mc400, which runs in .venv-cace")
+    except DatasheetError as error:
+        raise MonteCarloError(str(error)) from None
 
 
 def write_histogram(rows, summary, numpy_values, path):

@@ -15,12 +15,12 @@ CODES = 256
 COLOURS = ["tab:blue", "tab:red"]
 
 
-def pyplot():
+def pyplot(target="make datasheet"):
     # matplotlib comes with the datasheet environment, not with the project's
     try:
         import matplotlib
     except ImportError:
-        raise DatasheetError("matplotlib is missing, so run this through make datasheet, whose "
+        raise DatasheetError(f"matplotlib is missing, so run this through {target}, whose "
                              "environment has it") from None
     matplotlib.use("Agg")
     from matplotlib import pyplot as plt

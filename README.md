@@ -87,4 +87,4 @@ The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_b
 
 The sign-off plants eight faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed, end_dummy_missing and ring_unjoined (the ladder ring's two joins to VSS left out of the block) must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block. model_bits_swapped (bits 6 and 7 of the Verilog-A model swap their weights) and model_pole_halved (2 pF more at the model's OUT) must fail the model comparison.
 
-The design review of the plan and how each case is covered are in `doc/design_review.rst`. The layout of the block is described in `doc/layout.md`, the measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`, and the 400-sample mismatch study is in `doc/mc400.md`.
+The design review of the plan and how each case is covered are in `doc/design_review.rst`. The layout of the block is described in `doc/layout.md`, the measured CI time is in `doc/ci.md`, the switch cells are described in `doc/switches.md`, the benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`, the 400-sample mismatch study is in `doc/mc400.md`, and the Verilog-A model, how to load it and how far it agrees with the extracted block are in `doc/model.md`.
