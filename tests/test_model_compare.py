@@ -267,3 +267,32 @@ def test_unknown_corner_fails(capsys):
     say(capsys, "checking that a corner the specification does not name fails")
     with pytest.raises(model_params.ModelError):
         model_params.point_of(read_limits(model_compare.LIMITS), "nokit", 27.0, 3.3)
+
+
+def write_settling(folder, tau):
+    """OUT of a full-scale step up at 50.5 ns and down at 1.5515 us, with one time constant."""
+    time = np.linspace(0, 3.1e-6, 3101)
+    rise = np.where(time > 50.5e-9, 1 - np.exp(-(time - 50.5e-9) / tau), 0.0)
+    high = 1 - math.exp(-(1.5515e-6 - 50.5e-9) / tau)
+    volts = VDD * np.where(time > 1.5515e-6, high * np.exp(-(time - 1.5515e-6) / tau), rise)
+    (folder / "settling.txt").write_text("".join(f" {t:.10e}  {v:.10e}\n" for t, v in zip(time, volts)))
+
+
+def test_model_that_does_not_settle_differs(capsys, tmp_path):
+    say(capsys, "checking that a model still moving at the end of the hold differs, and a block so fails")
+    write_settling(tmp_path, 0.1e-6)
+    settled = model_compare.read_settling(tmp_path, VDD)
+    assert settled.settle_us == pytest.approx(0.1 * math.log(255 / 0.5), rel=0.01)
+    write_settling(tmp_path, 0.4e-6)
+    assert model_compare.read_settling(tmp_path, VDD).settle_us == math.inf
+
+    linearity, settling = ideal()
+    block = {"linearity": linearity, "settling": settling}
+    model = outcomes()
+    model["settling"].settle_us = math.inf
+    rows = model_compare.compare_point(TT_LABEL, VDD, block, model)
+    lines = model_compare.summary(rows)
+    say(capsys, lines[-2])
+    assert not rows[2].agrees and "beyond the hold" in lines[-2] and model_compare.SAYS in lines[-1]
+    with pytest.raises(CompareError, match="does not settle"):
+        model_compare.compare_point(TT_LABEL, VDD, model, block)

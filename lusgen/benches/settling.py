@@ -25,6 +25,10 @@ BAND_LSB = 0.5
 QUIET_SHARE = 0.1
 
 
+class NotSettled(BenchError):
+    """OUT is still outside the band late in a hold."""
+
+
 def band_entry(time, volts, first, last, final, half_band):
     """The instant from which OUT stays within half_band of final, over samples first to last."""
     outside = np.flatnonzero(np.abs(volts[first:last + 1] - final) > half_band)
@@ -48,7 +52,7 @@ def edge_settling(path, time, volts, name, start, first, last, half_band):
     entry = band_entry(time, volts, first, last, final, half_band)
     quiet = hold_end - entry
     if quiet < QUIET_SHARE * (hold_end - start):
-        raise BenchError(f"{path}: OUT has not settled after the {name} edge. It enters "
+        raise NotSettled(f"{path}: OUT has not settled after the {name} edge. It enters "
                          f"{BAND_LSB:g} LSB of its value at the end of the hold only "
                          f"{quiet * 1e9:.4g} ns before that end, inside the last tenth of the hold")
 

@@ -1,6 +1,7 @@
 """Verilog-A model against the extracted block"""
 
 import argparse
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -112,7 +113,12 @@ def read_linearity(folder):
 
 
 def read_settling(folder, vdd):
-    figures = settling.measure(Path(folder), vdd)
+    """The settling time in us, infinite where OUT has not settled within the bench's hold."""
+    try:
+        figures = settling.measure(Path(folder), vdd)
+    except settling.NotSettled as error:
+        settling.progress(settling.BENCH, f"not settled: {error}")
+        return Outcome(settle_us=math.inf)
     value = figures.get("t_settle_us")
     if value is None or not np.isfinite(value) or value <= 0:
         raise BenchError(f"{folder}: the settling bench gives no settling time ({value!r})")
@@ -183,7 +189,10 @@ def compare_point(label, vdd, block, model):
     rows.append(Row(label, "VREFH current", current_block[worst] * 1e6, current_model[worst] * 1e6,
                     relative[worst], CURRENT_LIMIT, "relative", f"code {worst}"))
 
+    # a model that does not settle within the hold differs without bound
     settle_block, settle_model = block["settling"].settle_us, model["settling"].settle_us
+    if not math.isfinite(settle_block):
+        raise CompareError(f"{label}: the extracted block does not settle within the bench's hold")
     rows.append(Row(label, "settling time", settle_block, settle_model, (settle_model - settle_block) / settle_block,
                     SETTLING_LIMIT, "relative", "0 to 255 and back"))
     return rows
@@ -202,13 +211,15 @@ def figure_text(row, value):
     if row.figure == "VREFH current":
         return f"{value:.4f} uA"
     if row.figure == "settling time":
-        return f"{value:.4f} us"
+        return f"{value:.4f} us" if math.isfinite(value) else "not settled"
     return f"{value:.6f} V"
 
 
 def difference_text(row):
     if row.unit == "LSB":
         return f"{row.difference:+.5f} LSB", f"{row.limit:g} LSB"
+    if not math.isfinite(row.difference):
+        return "beyond the hold", f"{row.limit * 100:g} %"
     return f"{row.difference * 100:+.3f} %", f"{row.limit * 100:g} %"
 
 
