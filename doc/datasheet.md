@@ -2,7 +2,7 @@
 
 r2r_dac8 is an 8-bit R-2R DAC on sky130A. Each data bit drives one 2R leg of a resistor ladder from VREFH or VREFL through a pair of thick-oxide switches, and OUT is the ladder's unbuffered output. Every figure here comes from the extracted netlist of the layout, `build/extracted/r2r_dac8.spice`, with 2 pF on OUT. VREFH is tied to VDD and VREFL to ground, except in the multiplier bench, which holds VREFL at VDD/2 and sweeps VREFH.
 
-This datasheet was made by **CACE** on 2026-12-25 from commit `ac60c5e` with uncommitted changes in 32 files, so the commit alone does not give these figures. You can make it again with `make extract` and then `make datasheet JOBS=6`, and with the plain ngspice stand-in by adding `STANDIN=1`. `make datasheet` is not part of CI.
+This datasheet was made by **CACE** on 2026-12-25 from commit `f3d31bf`. You can make it again with `make extract` and then `make datasheet JOBS=6`, and with the plain ngspice stand-in by adding `STANDIN=1`. `make datasheet` is not part of CI.
 
 ## Netlist
 
@@ -13,9 +13,9 @@ The netlist is the flat extraction that `signoff extract signoff/r2r_dac8.toml r
 | Netlist | `build/extracted/r2r_dac8.spice` |
 | Made by | `signoff extract signoff/r2r_dac8.toml r2r_dac8` (make extract), with capacitance and without wire resistance |
 | SHA-256 of the netlist, first 16 digits | `4a67c02e0d19407b` |
-| Commit | `ac60c5e` |
-| Uncommitted changes | 32 files changed or added since the commit |
-| Command | `make datasheet JOBS=4` |
+| Commit | `f3d31bf` |
+| Uncommitted changes | none |
+| Command | `make datasheet JOBS=6` |
 
 ## Layout
 
@@ -62,11 +62,11 @@ CACE keeps four significant digits of each figure in its simulation summary, and
 | Runner | CACE |
 | Version | cace 2.13.0 |
 | Simulator | ngspice-45 |
-| Command | `cace cace/r2r_dac8.yaml -j 4 -s pex --run-path build/cace/runs --max-runs 3 --no-progress-bar --parallel-parameters 1` |
-| Date of the run | 2026-12-25T18:59:39+00:00 |
-| Run time | 11 min 47 s on 4 cores |
+| Command | `cace cace/r2r_dac8.yaml -j 6 -s pex --run-path build/cace/runs --max-runs 3 --no-progress-bar --parallel-parameters 1` |
+| Date of the run | 2026-12-25T19:52:39+00:00 |
+| Run time | 10 min 44 s on 6 cores |
 | Simulations | 618 |
-| Run folder | `build/cace/runs/RUN_2026-12-25_18-59-40` |
+| Run folder | `build/cace/runs/RUN_2026-12-25_19-52-39` |
 
 The rows on the grid run at the corners tt, ss, ff, sf, fs, ss_rlow, ff_rhigh, at -40, 27, 125 C and at 3.0, 3.6 V, as the specification in `signoff/r2r_dac8.limits.toml` asks. The monotonic row runs 40 mismatch samples at each corner's own temperature and supply. Sample N runs with `.option seed=N`, as the sign-off's sample N does, and the row's figure is the share of the samples with every DNL below 1 LSB.
 
@@ -127,7 +127,7 @@ Each row's worst figure is set beside the sign-off's figure at the same point, f
 | monotonic | tt | 1 | 1 | yield | +0 | +0 % | yes |
 | settling | ff_rhigh, 125 C, 3.0 V | 0.9082 | 0.908194 | us | +6e-06 | +0.00066 % | yes |
 | vref_current | ss_rlow, -40 C, 3.6 V | 76.2 | 76.203 | uA | -0.003 | -0.0039 % | yes |
-| area | layout | 44088.3 | 44088.3 | um2 | +7.3e-12 | +1.7e-14 % | yes |
+| area | layout | 44088.3 | 44088.3 | um2 | +0 | +0 % | yes |
 | gain_error | fs, 125 C, 3.0 V | 0.006589 | 0.00658914 | LSB | -1.4e-07 | -0.0021 % | yes |
 | glitch | ss, 125 C, 3.6 V | 9.234 | 9.2341 | nV*s | -0.0001 | -0.0011 % | yes |
 | multiplier_gain_error | ss_rlow, -40 C, 3.0 V | 0.0753 | 0.0752994 | LSB | +6e-07 | +0.0008 % | yes |
