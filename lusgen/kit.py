@@ -236,19 +236,11 @@ def high_po_capacitance(width, length, process="tt", cap="nom"):
     return plate * (1 + P2PS["corner"][cap])
 
 
-# GDS text and pin purposes of local interconnect and the metals
-GDS["li_label"] = (67, 5)
-GDS["li_pin"] = (67, 16)
-GDS["metal1_label"] = (68, 5)
-GDS["metal1_pin"] = (68, 16)
-GDS["metal2_label"] = (69, 5)
-GDS["metal2_pin"] = (69, 16)
-GDS["metal3_label"] = (70, 5)
-GDS["metal3_pin"] = (70, 16)
-GDS["metal4_label"] = (71, 5)
-GDS["metal4_pin"] = (71, 16)
-GDS["metal5_label"] = (72, 5)
-GDS["metal5_pin"] = (72, 16)
+# GDS text (purpose 5) and pin (purpose 16) of local interconnect and the metals
+for conductor, number in (("li", 67), ("metal1", 68), ("metal2", 69), ("metal3", 70), ("metal4", 71),
+                          ("metal5", 72)):
+    GDS[f"{conductor}_label"] = (number, 5)
+    GDS[f"{conductor}_pin"] = (number, 16)
 
 # thick-oxide MOS generator geometry, measured from Magic's sky130 generator with guard 0:
 # the diffusion centre sits diff_offset away from the device origin, away from the gate

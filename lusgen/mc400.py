@@ -17,9 +17,8 @@ import numpy as np
 from lusgen import kit, linearity
 from lusgen.benches import linearity as linearity_bench
 from lusgen.benches.data import BenchError, read_wrdata
-from lusgen.benches.deck import with_cells
-from lusgen.datasheet.corners import library_lines
-from lusgen.datasheet import plots
+from lusgen.datasheet import plots, standin
+from lusgen.datasheet import source
 from lusgen.datasheet.source import output_of
 from lusgen.datasheet.spec import LIMITS, DatasheetError, corner, read_limits, relative
 from lusgen.sizing import resistor
@@ -90,7 +89,7 @@ def progress(text):
 # decks and runs
 
 def deck(seed, limits, bench=BENCH, extracted=EXTRACTED):
-    """The linearity bench on the extracted block at the tt corner's own point.
+    """The linearity bench on the extracted block at the tt corner's own point, as the stand-in makes it.
 
     A seed of None gives the nominal run, with the kit's mismatch switch off.
     """
@@ -98,12 +97,11 @@ def deck(seed, limits, bench=BENCH, extracted=EXTRACTED):
     if not netlist.is_file():
         raise MonteCarloError(f"{netlist} is missing; run make extract first")
     place = corner(limits, CORNER)
-    label = f"seed {seed}" if seed is not None else "nominal"
-    head = [f"* mc400 run of tb_linearity on the extracted {BLOCK}, {label}",
-            *library_lines(place, seed is not None)]
-    head.append(f".option seed={seed} wnflag=1" if seed is not None else ".option wnflag=1")
-    head += [f".temp {place['temp']:g}", f".param vdd={place['vdd']:g}"]
-    return with_cells(bench, head, extracted, [BLOCK], MonteCarloError)
+    point = {"corner": CORNER, "temp": place["temp"], "vdd": place["vdd"]}
+    try:
+        return standin.deck("linearity", limits, point, netlist, seed, benches=Path(bench).parent)
+    except DatasheetError as error:
+        raise MonteCarloError(str(error)) from None
 
 
 def tasks(limits, folder, seeds, bench=BENCH, extracted=EXTRACTED):
@@ -488,9 +486,9 @@ def ngspice_version():
 
 
 def tree_state():
-    status = output_of(["git", "status", "--porcelain"])
-    return {"commit": output_of(["git", "rev-parse", "--short", "HEAD"]),
-            "uncommitted_changes": None if status is None else bool(status)}
+    state = source.tree_state()
+    changed = state["changed_files"]
+    return {"commit": state["commit"], "uncommitted_changes": None if changed is None else changed > 0}
 
 
 # run step

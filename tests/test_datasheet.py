@@ -303,6 +303,8 @@ def test_comparison_tolerance(limits, tmp_path):
     assert all(row["agrees"] for row in close["rows"]), close["rows"]
     far = fake_compare(limits, data, facts, factor=1.0011)
     assert not any(row["agrees"] for row in far["rows"])
+    assert all(row["agrees"] for row in fake_compare(limits, data, facts, factor=0.9991)["rows"])
+    assert not any(row["agrees"] for row in fake_compare(limits, data, facts, factor=0.9989)["rows"])
     assert {row["row"] for row in far["rows"]} == {row["name"] for row in limits["rows"]}
 
     # the point of each row is the datasheet's worst

@@ -79,6 +79,17 @@ def test_statistics_do_not_depend_on_order(limits):
     assert forward["inl_max_lsb"]["worst_seed"] == 1001
 
 
+@pytest.mark.parametrize("run_p99, agrees", [(0.3599, True), (0.3601, False), (0.2401, True), (0.2399, False)])
+def test_agreement_bar_of_the_99th_percentiles(run_p99, agrees):
+    figures, estimate, spread = {}, {}, {}
+    for figure in mc400.FIGURES:
+        figures[figure] = {"p99": run_p99}
+        estimate[figure] = {"p99": 0.3}
+        spread[figure] = {}
+    found = mc400.comparison(figures, estimate, spread, spread, {figure: None for figure in mc400.FIGURES})
+    assert all(entry["agrees"] == agrees for entry in found.values())
+
+
 def test_worst_tie_takes_lowest_seed():
     rows = [row(1007, 0.3), row(1002, 0.3), row(1005, 0.1)]
     assert mc400.worst(rows, "dnl_max_lsb")["seed"] == 1002

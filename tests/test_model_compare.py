@@ -43,7 +43,7 @@ def planted(name, folder):
     (copy / "veriloga").mkdir(parents=True)
     shutil.copy(MODEL, copy / "veriloga")
     patch = FAULTS / f"{name}.patch"
-    assert "deliberate test bug" in patch.read_text().splitlines()[0]
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
     return compile_model(copy / "veriloga" / "r2r_dac8.va", folder)
 
@@ -59,8 +59,7 @@ def setup(tmp_path_factory):
 
 
 def model_rows(setup, osdi, name, parameters=None):
-    tasks = model_compare.model_tasks(setup["limits"], [TT], parameters or setup["parameters"], setup["work"],
-                                      osdi, name=name)
+    tasks = model_compare.model_tasks([TT], parameters or setup["parameters"], setup["work"], osdi, name=name)
     found = {**setup["block"], **model_compare.run_tasks(tasks, 2)}
     return model_compare.compare([TT], found, model_name=name)
 
@@ -220,9 +219,8 @@ def test_garbled_output_fails(capsys, tmp_path):
 
 def test_missing_model_fails(capsys, tmp_path):
     say(capsys, "checking that a missing compiled model fails the command")
-    limits = read_limits(model_compare.LIMITS)
     with pytest.raises(CompareError, match="is missing; run make views"):
-        model_compare.model_deck("linearity", limits, TT, {}, tmp_path / "none.osdi")
+        model_compare.model_deck("linearity", TT, {}, tmp_path / "none.osdi")
     assert model_compare.main(["--osdi", str(tmp_path / "none.osdi"), "--work", str(tmp_path / "work")]) == 1
 
 

@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lusgen.blocks.r2r_dac import dac_ports, pin_kind
+from lusgen.datasheet.layout import read_area
+from lusgen.datasheet.spec import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[2]
 TECH_LEF = Path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
@@ -116,16 +118,11 @@ def parse(output):
 
 def layout_size(gds, cell=CELL):
     """Width and height in um of the cell's bounding box in its GDS."""
-    import klayout.db as kdb
-
-    if not Path(gds).is_file():
-        raise LefError(f"{gds} is missing")
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    if not layout.has_cell(cell):
-        raise LefError(f"{gds} has no cell {cell}")
-    box = layout.cell(cell).dbbox()
-    return box.width(), box.height()
+    try:
+        area = read_area(gds, cell)
+    except DatasheetError as error:
+        raise LefError(str(error)) from None
+    return area["width"], area["height"]
 
 
 def expected_pins(bits=BITS):

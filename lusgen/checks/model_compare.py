@@ -13,8 +13,8 @@ import numpy as np
 from lusgen.benches import settling
 from lusgen.benches.data import BenchError, read_wrdata
 from lusgen.benches.deck import with_cells
-from lusgen.datasheet.corners import library_lines
-from lusgen.datasheet.spec import DatasheetError, corner, read_limits
+from lusgen.datasheet import standin
+from lusgen.datasheet.spec import DatasheetError, read_limits
 from lusgen.spice import run_batch
 from lusgen.views import model_params
 from lusgen.views.model_params import ModelError
@@ -67,40 +67,30 @@ class Row:
         return abs(self.difference) <= self.limit
 
 
-def head_lines(limits, point):
+def block_deck(bench, limits, point, benches=BENCHES, extracted=EXTRACTED):
+    """The bench on the extracted block, as the datasheet's stand-in and make mc400 make it."""
     name, temp, vdd = point
     try:
-        place = corner(limits, name)
+        return standin.deck(bench, limits, {"corner": name, "temp": temp, "vdd": vdd},
+                            Path(extracted) / f"{CELL}.spice", benches=benches)
     except DatasheetError as error:
         raise CompareError(str(error)) from None
-    return place, [f".temp {temp:g}", f".param vdd={vdd:g}"]
-
-
-def block_deck(bench, limits, point, benches=BENCHES, extracted=EXTRACTED):
-    place, tail = head_lines(limits, point)
-    head = [f"* tb_{bench} on the extracted {CELL} at {model_params.label(*point)}",
-            *library_lines(place), ".option wnflag=1", *tail]
-    return with_cells(Path(benches) / f"tb_{bench}.spice", head, extracted, [CELL], CompareError)
 
 
 def model_card(values):
     return f".model {CELL}_model {CELL} " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
 
 
-def model_deck(bench, limits, point, values, osdi=OSDI, benches=BENCHES):
+def model_deck(bench, point, values, osdi=OSDI, benches=BENCHES):
     """The same bench with the compiled model in place of the block, its parameters set for the point."""
     osdi = Path(osdi)
     if not osdi.is_file():
         raise CompareError(f"{osdi} is missing; run make views first")
-    _, tail = head_lines(limits, point)
+    _, temp, vdd = point
     head = [f"* tb_{bench} on the Verilog-A model of {CELL} at {model_params.label(*point)}",
-            ".control", f"pre_osdi {osdi.resolve()}", ".endc", *tail,
+            ".control", f"pre_osdi {osdi.resolve()}", ".endc", f".temp {temp:g}", f".param vdd={vdd:g}",
             f".subckt {CELL} {PORTS}", f"nmodel {PORTS} {CELL}_model", ".ends", model_card(values)]
-    bench = Path(benches) / f"tb_{bench}.spice"
-    if not bench.is_file():
-        raise CompareError(f"{bench} is missing; run make schematics first")
-    lines = bench.read_text().splitlines()
-    return "\n".join(lines[:1] + head + lines[1:]) + "\n"
+    return with_cells(Path(benches) / f"tb_{bench}.spice", head, None, [], CompareError)
 
 
 def read_linearity(folder):
@@ -153,14 +143,14 @@ def block_tasks(limits, points, work, benches=BENCHES, extracted=EXTRACTED):
     return tasks
 
 
-def model_tasks(limits, points, parameters, work, osdi=OSDI, benches=BENCHES, name="model"):
+def model_tasks(points, parameters, work, osdi=OSDI, benches=BENCHES, name="model"):
     tasks = {}
     for point in points:
         values = parameters[model_params.label(*point)]
         for bench in BENCH_NAMES:
             folder = Path(work) / name / bench / folder_name(point)
             tasks[(name, bench, point)] = {"bench": bench, "vdd": point[2], "folder": folder,
-                                           "deck": model_deck(bench, limits, point, values, osdi, benches)}
+                                           "deck": model_deck(bench, point, values, osdi, benches)}
     return tasks
 
 
@@ -269,7 +259,7 @@ def main(argv=None):
         parameters = model_params.measure(points, Path(args.extracted) / f"{CELL}.spice",
                                           work=Path(args.work) / "params")
         tasks = {**block_tasks(limits, points, args.work, extracted=args.extracted),
-                 **model_tasks(limits, points, parameters, args.work, args.osdi)}
+                 **model_tasks(points, parameters, args.work, args.osdi)}
         print(f"model compare: {len(tasks)} runs on {args.jobs} workers in {args.work}", flush=True)
         rows = compare(points, run_tasks(tasks, args.jobs))
         lines = summary(rows)

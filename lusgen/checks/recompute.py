@@ -291,9 +291,8 @@ class Point:
 
 
 def deck_of(folder):
-    for name in ("run.sp",):
-        if (folder / name).is_file():
-            return folder / name
+    if (folder / "run.sp").is_file():
+        return folder / "run.sp"
     decks = sorted(folder.glob("*.spice")) + sorted(folder.glob("*.cir"))
     if len(decks) != 1:
         raise RecomputeError(f"{folder} holds no run.sp and {len(decks)} other decks, so its point is unknown")
