@@ -304,3 +304,37 @@ that needs the block waits for it and says so.
        size.
      - The second stage's length and the gain at 125 C and 3.0 V are in the op-amp's hand sizing, and the
        gain row holds at every corner. The rest waits for r2r_dac8_bipolar and its nodal recompute.
+
+A fifth review ran the landed size variants, the LEF's supply straps and opamp5v against cases that the project
+had not seen. Table 7 gives its case on the resistor array, which the project reproduced in its own runs before
+mending it. Its cases 23 and 24 wait for the bipolar block and its views.
+
+.. list-table:: Table 7. Case of the review of the landed size variants
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - 22
+     - The resistor array broke at the kit's narrowest and widest unit, which the kit's width list accepts.
+       At 5.73 um (400 or 990 um long) r2r_ladder8, r2r_dac8 and r2r_dac8_rc failed met1.3a in 8 places at
+       the unit heads: the metal 1 stub over each unit's contacts, and the tie of each end dummy, were as
+       wide as the unit, and a metal 1 shape over 3 um wide needs more room to the ring's metal 1 than the
+       row leaves. At 0.35 by 60 um LVS found 25 res_high_po in the layout against 16 in the schematic and
+       no resistor end on P0 to P7 or OUT: the via 1 box over each head was 0.05 um wide, so the GDS held
+       no via 1 cut, and the ports were left unjoined.
+     - medium
+     - The metal 1 stub and the dummy tie are centred on the unit and held between 0.46 and 2.8 um wide, so
+       that a via 1 of full size fits at the narrowest unit and no metal 1 at a head reaches the wide-metal
+       rule at the widest. The primitive refuses, before it writes anything, a width that the kit does not
+       offer, a length under 0.5 um and a length off the 0.01 um drawing grid, and the error names the
+       size and the reason.
+     - The size variants r2r_dac8_w0p35 (0.35 by 55 um) and r2r_dac8_w5p73 (5.73 by 400 um) in the
+       sign-off's drc, lvs and pex items and in ``make check-variants``. ``tests/test_resistor_widths.py``
+       draws a 2-bit ladder at 0.35 and at 5.73 um with Magic, extracts its GDS and compares each
+       resistor's end nets with the schematic, and measures the metal 1 and via 1 shapes of the row;
+       ``tests/test_variants.py`` requires the refusals, and a short and an off-grid length stop the build
+       before it writes a file.

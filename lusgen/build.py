@@ -118,7 +118,7 @@ def main(argv=None):
         else:
             write_all(cells(sizing), args.build)
             write_opamp_extras(sizing, args.build)
-    except VariantError as error:
+    except (VariantError, ValueError) as error:
         sys.exit(f"error: {error}")
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from lusgen import kit
+from lusgen.build import main as build_main
 from lusgen.checks import variants as runner
 from lusgen.checks.variants import Outcome, summary
 from lusgen.sizing.resistor import choose_length
@@ -37,9 +38,11 @@ def entry_of(name):
 def test_table_names(capsys):
     say(capsys, "reading the variant table")
     names = [entry["name"] for entry in read_table(TABLE)]
-    assert names == ["r2r_dac8_w0p69", "r2r_dac8_w2p85", "r2r_dac8_xhigh", "r2r_dac6", "r2r_dac10"]
+    assert names == ["r2r_dac8_w0p69", "r2r_dac8_w2p85", "r2r_dac8_xhigh", "r2r_dac6", "r2r_dac10",
+                     "r2r_dac8_w0p35", "r2r_dac8_w5p73"]
     assert [ladder_name(name) for name in names] == [
-        "r2r_ladder8_w0p69", "r2r_ladder8_w2p85", "r2r_ladder8_xhigh", "r2r_ladder6", "r2r_ladder10"]
+        "r2r_ladder8_w0p69", "r2r_ladder8_w2p85", "r2r_ladder8_xhigh", "r2r_ladder6", "r2r_ladder10",
+        "r2r_ladder8_w0p35", "r2r_ladder8_w5p73"]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -80,6 +83,28 @@ def test_wide_unit_takes_the_length_rule(capsys, base):
     resistor = variant_sizing(base, entry_of("r2r_dac8_w2p85"))["resistor"]
     assert resistor["length"] == choose_length(2.85) == 500.0
     assert resistor["unit_ohm_tt"] == pytest.approx(base["resistor"]["unit_ohm_tt"], rel=0.02)
+
+
+@pytest.mark.parametrize("name, width, length", [("r2r_dac8_w0p35", 0.35, choose_length(0.35)),
+                                                 ("r2r_dac8_w5p73", 5.73, 400.0)])
+def test_narrowest_and_widest_units(capsys, base, name, width, length):
+    say(capsys, f"checking the unit of {name}")
+    resistor = variant_sizing(base, entry_of(name))["resistor"]
+    assert (resistor["device"], resistor["width"], resistor["length"]) == ("res_high_po", width, length)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short_length.toml", "length 0.49 um is under the generator's least 0.5 um"),
+    ("off_grid_length.toml", "length 400.005 um is off the 0.01 um drawing grid"),
+    ("off_kit_width.toml", "not a kit width"),
+])
+def test_undrawable_unit_stops_the_build_before_it_writes(capsys, tmp_path, case, message):
+    say(capsys, f"checking that lusgen.build refuses the table {case} and writes nothing")
+    build = tmp_path / "build"
+    with pytest.raises(SystemExit) as stopped:
+        build_main(["--sizing", str(SIZING), "--build", str(build), "--variants", str(CASES / case)])
+    assert message in str(stopped.value.code)
+    assert not build.exists()
 
 
 def test_xhigh_unit_has_the_same_resistance(capsys, base):

@@ -8,6 +8,16 @@ from lusgen.primitives import guard_ring as ring_primitive
 
 GENERATOR = "lusgen.primitives.resistor_array"
 
+# The least body length (lmin) that the Magic device generators of the kit's poly resistors take
+MIN_LENGTH_UM = 0.5
+LENGTH_GRID_UM = 0.01
+
+# A stub carries a via1 of 0.26 um inside its 0.1 um inset, and stays under the 3 um at
+# which metal1 counts as wide, because a wide dummy tie beside another one breaks met1.3a
+# where both meet the ring.
+STUB_MIN_UM = 0.46
+STUB_MAX_UM = 2.8
+
 
 @dataclass(frozen=True)
 class Unit:
@@ -28,6 +38,23 @@ class ArrayGeometry:
 
 def strip_height(length):
     return length + 2 * kit.RESISTOR_BODY_DELTA_UM + 2 * kit.RESISTOR_HEAD_UM
+
+
+def check_unit_size(device, width, length):
+    """The unit's kit name, or an error naming the size that the array cannot draw."""
+    model = kit.resistor_name(device, width)
+    if length < MIN_LENGTH_UM:
+        raise ValueError(f"{model}: length {length:g} um is under the generator's least {MIN_LENGTH_UM} um")
+    if abs(round(length / LENGTH_GRID_UM) * LENGTH_GRID_UM - length) > 1e-9:
+        raise ValueError(f"{model}: length {length:g} um is off the {LENGTH_GRID_UM} um drawing grid")
+    return model
+
+
+def stub_span(column, pitch, width, inset=0.05):
+    """Left and right edge of the metal1 stub on a strip, centred on it."""
+    stub = min(max(width - 2 * inset, STUB_MIN_UM), STUB_MAX_UM)
+    middle = column * pitch + width / 2
+    return middle - stub / 2, middle + stub / 2
 
 
 def check_units(units, ports, ground):
@@ -60,7 +87,7 @@ def assign_tracks(columns, side):
 def resistor_array(name, units, ports, device="res_high_po", width=1.41, length=245.0,
                    dummies=2, ground="VSS", geometry=ArrayGeometry(), generator=GENERATOR):
     """A row of identical strips with end dummies, metal 2 tracks per net and a p-tap ring."""
-    model = kit.resistor_name(device, width)
+    model = check_unit_size(device, width, length)
     if dummies < 0:
         raise ValueError(f"dummies per end must not be negative, got {dummies}")
     check_units(units, ports, ground)
@@ -102,7 +129,6 @@ def resistor_array(name, units, ports, device="res_high_po", width=1.41, length=
     edge_left = ring_x0 - ring_primitive.DEFAULT_WIDTH - geometry.port_overhang
     edge_right = ring_x1 + ring_primitive.DEFAULT_WIDTH + geometry.port_overhang
     centre = row_right / 2
-    stub_inset = 0.05
     via_inset = 0.1
     head_middle = kit.RESISTOR_HEAD_UM / 2
 
@@ -124,8 +150,7 @@ def resistor_array(name, units, ports, device="res_high_po", width=1.41, length=
             # draw the track, then a stub and via from each pin
             cell.drawing += paint(kit.MAGIC["metal2"], left, y0, right, y1)
             for column in pins:
-                x0 = column * pitch + stub_inset
-                x1 = column * pitch + width - stub_inset
+                x0, x1 = stub_span(column, pitch, width)
                 if side == "top":
                     cell.drawing += paint(kit.MAGIC["metal1"], x0, height - head_middle, x1, y1)
                 else:
@@ -145,8 +170,7 @@ def resistor_array(name, units, ports, device="res_high_po", width=1.41, length=
     # tie both heads of each dummy to the ring
     for index, unit in enumerate(row):
         if unit is None:
-            x0 = index * pitch + stub_inset
-            x1 = index * pitch + width - stub_inset
+            x0, x1 = stub_span(index, pitch, width)
             cell.drawing += paint(kit.MAGIC["metal1"], x0, height - head_middle, x1, ring_y1 + 0.1)
             cell.drawing += paint(kit.MAGIC["metal1"], x0, ring_y0 - 0.1, x1, head_middle)
 

@@ -73,7 +73,7 @@ Nothing under `build/` is committed.
 | r2r_dac8_rc | r2r_dac8 placed alone, whose extraction keeps the wire resistance | as r2r_dac8 |
 | opamp5v | the two-stage op-amp of the bipolar option, drawn in xschem (`xschem/opamp5v.sch`) and laid out by `lusgen.blocks.opamp5v`, 7,846 um2 by its bounds (`doc/opamp5v.md`) | INP, INN, OUT, IBIAS, VDD, VSS |
 | opamp5v_pair, opamp5v_mirror | the op-amp's input pair and load mirror from the matched_pair primitive, signed off as cells of their own | A_D, A_G, B_D, B_G, S, and VSS or VDD |
-| r2r_dac8_w0p69, r2r_dac8_w2p85, r2r_dac8_xhigh, r2r_dac6, r2r_dac10 | size variants of the block from the same generator (`doc/generator.md`), held to DRC, LVS and extraction with no specification row | D0 to Dn-1, VREFH, VREFL, OUT, VDD, VSS |
+| r2r_dac8_w0p35, r2r_dac8_w0p69, r2r_dac8_w2p85, r2r_dac8_w5p73, r2r_dac8_xhigh, r2r_dac6, r2r_dac10 | size variants of the block from the same generator (`doc/generator.md`), held to DRC, LVS and extraction with no specification row | D0 to Dn-1, VREFH, VREFL, OUT, VDD, VSS |
 
 The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.json` for the generators and the report `doc/sizing.md`. Regenerate the report with `python -m lusgen.sizing --json build/sizing.json --report doc/sizing.md --compare`, which also runs the three second simulations. Note that every ngspice deck that holds the switches as drawn in the schematic (total width with nf fingers) must set `.option wnflag=1`, because ngspice otherwise picks the thick-oxide model bin by the total width. Every run folder that `lusgen.spice` makes also gets the kit's `set ngbehavior=hsa`, which expands the kit's subcircuits several times faster.
 
@@ -94,7 +94,7 @@ The sizes come from the package `lusgen/sizing/`, which writes `build/sizing.jso
 | op-amp sizing, the numpy model of opamp5v against its AC bench at tt, 27 C, 3.3 V | gain within 3 dB, crossover and unity-gain frequency within a ratio of 1.3, phase margin within 10 degrees, and the offset budget, the tail's headroom and the rows opamp_gain and opamp_phase_margin at every corner | `make sizing`, and pytest |
 | summing node of the bipolar option | the benches' 1.2 pF within 15 % of the estimate from the extracted switch cells | `make check-summing-node` |
 
-The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_bit7, the five size variants and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) on the block's extraction at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. That extraction holds the capacitance of the wiring but not its resistance, because a linearity run with the wire resistance takes more than 10 times as long (`doc/layout.md`). The resistance view r2r_dac8_rc runs the linearity and settling benches at tt, 27 C and 3.0 V as stretch rows. The sign-off also holds the LEF abstract `lef/r2r_dac8.lef` to the layout of r2r_dac8 (its lef check) and to the one that `make views` has just written (its rebuilt check).
+The sign-off checks r2r_dac8, r2r_dac8_rc, r2r_ladder8, sw_term, sw_bit0 to sw_bit7, the seven size variants and the matched pair pair_nfet5 in DRC, LVS and extraction. It runs the four benches of r2r_dac8 (linearity, settling, glitch and multiplier) on the block's extraction at every point of the grid, the linearity bench over 280 mismatch samples, and the offset bench of pair_nfet5 over 30. That extraction holds the capacitance of the wiring but not its resistance, because a linearity run with the wire resistance takes more than 10 times as long (`doc/layout.md`). The resistance view r2r_dac8_rc runs the linearity and settling benches at tt, 27 C and 3.0 V as stretch rows. The sign-off also holds the LEF abstract `lef/r2r_dac8.lef` to the layout of r2r_dac8 (its lef check) and to the one that `make views` has just written (its rebuilt check).
 
 The sign-off plants eight faults in copies of the tree. open_ladder_segment must fail LVS, poly_spacing_cut must fail DRC, guard_ring_removed, end_dummy_missing and ring_unjoined (the ladder ring's two joins to VSS left out of the block) must fail the layout check, and msb_2r_missized, whose MSB 2R leg is 0.6 % long in the schematic and in the layout, must fail the dnl row on the extracted block. model_bits_swapped (bits 6 and 7 of the Verilog-A model swap their weights) and model_pole_halved (2 pF more at the model's OUT) must fail the model comparison.
 

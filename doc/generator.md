@@ -9,7 +9,7 @@
 | Input | Where in the sizing | What it sets |
 |---|---|---|
 | bits | `bits` | the number of legs, switch cells and data pins |
-| resistor unit | `resistor.device`, `width`, `length` | the strips of the ladder (res_high_po or res_xhigh_po, a kit width) |
+| resistor unit | `resistor.device`, `width`, `length` | the strips of the ladder (res_high_po or res_xhigh_po, any kit width from 0.35 to 5.73 um; a width that the kit does not offer, or a length under 0.5 um or off the 0.01 um grid, is refused with an error that names it before anything is written) |
 | end dummies | `resistor.dummies_per_end` | the unit-size dummies at each end of the row |
 | switch unit | `switch.nfet_w`, `pfet_w`, `l` | the unit transmission gate |
 | switch table | `switch.bits`, `switch.term` | the fingers of each bit's devices, exactly 2^i unit widths |
@@ -29,8 +29,12 @@ The variants are listed in `lusgen/variants.toml`. Each is the sizing of `build/
 | r2r_dac8_xhigh | 8 | res_xhigh_po 1.41 x 38.4 um | 56.70 kohm | 151.21 x 261.52 um | 39,545 um2 |
 | r2r_dac6 | 6 | res_high_po 1.41 x 245 um | 56.70 kohm | 118.31 x 283.17 um | 33,502 um2 |
 | r2r_dac10 | 10 | res_high_po 1.41 x 245 um | 56.70 kohm | 259.95 x 343.67 um | 89,338 um2 |
+| r2r_dac8_w0p35 | 8 | res_high_po 0.35 x 55 um | 55.69 kohm | 120.47 x 261.52 um | 31,506 um2 |
+| r2r_dac8_w5p73 | 8 | res_high_po 5.73 x 400 um | 22.73 kohm | 276.49 x 446.57 um | 123,472 um2 |
 
-The areas are the sign-off's figures NAME.area_um2 from `signoff run signoff/r2r_dac8.toml` on commit b0f2314, which printed the 2.85 um variant's as 1.0547e+05 um2, and the sizes are the bounding boxes of the same GDS files read with KLayout. The sign-off of commit e6cecdc, before the supply straps, gave the same areas, because the straps lie inside each block's box. The 0.69 um unit is the one with which the assembled block first failed DRC and LVS (`doc/design_review.rst`, case 16), kept as it was found. The 2.85 um variant is larger than the area row's limit of r2r_dac8, which holds for r2r_dac8 alone.
+The areas are the sign-off's figures NAME.area_um2 from `signoff run signoff/r2r_dac8.toml` on commit b0f2314, which printed the 2.85 um variant's as 1.0547e+05 um2, and the sizes are the bounding boxes of the same GDS files read with KLayout. The sign-off of commit e6cecdc, before the supply straps, gave the same areas, because the straps lie inside each block's box. The 0.69 um unit is the one with which the assembled block first failed DRC and LVS (`doc/design_review.rst`, case 16), kept as it was found. The 2.85 um variant is larger than the area row's limit of r2r_dac8, which holds for r2r_dac8 alone. The rows of r2r_dac8_w0p35 and r2r_dac8_w5p73, the kit's narrowest and widest res_high_po units (`doc/design_review.rst`, case 22), come from `signoff run signoff/r2r_dac8.toml --only drc,lvs,pex` on the tree that became their commit, which printed 31506 and 1.2347e+05 um2, and from KLayout's bounding boxes of the same GDS files. The 5.73 um unit is 400 um long rather than the 1,005 um that the length rule gives, so its unit is near 23 kohm: it is there for its drawing, not for its figures.
+
+The remaining kit sizes were drawn once outside CI, on a copy of the same tree with a scratch variant table and a scratch sign-off configuration that were not committed: res_xhigh_po at 0.35 x 7.73, 0.69 x 18, 2.85 x 79.21 and 5.73 x 160.85 um, and res_high_po at 0.69 x 120 and 5.73 x 1,005 um, each as an 8-bit block with its lengths from the length rule. `signoff run --only drc,lvs` passed all six in both checks (drc 6 of 6, lvs 12 of 12). With the variants above, every width that the kit offers for both poly resistors has been drawn clean; only the variants in the table are held to that in CI.
 
 ## What each variant is held to
 
