@@ -14,7 +14,7 @@ SIZING_SOURCES := $(SOURCES) signoff/r2r_dac8.limits.toml signoff/r2r_dac8_bipol
 CELLS := r2r_ladder8 sw_term $(foreach bit,0 1 2 3 4 5 6 7,sw_bit$(bit)) r2r_dac8 r2r_dac8_rc
 VARIANT_TABLE := lusgen/variants.toml
 
-.PHONY: setup all sizing netlists schematics layout gds variants check-variants supply-current extract views check-layout check-vref-third check-vref-third-extracted check-switch-timing check-summing-node opamp-bode check-benches check-recompute check-model time-bank-op wires signoff datasheet mc400 test clean
+.PHONY: draw-cells setup all sizing netlists schematics layout gds variants check-variants supply-current extract views check-layout check-vref-third check-vref-third-extracted check-switch-timing check-summing-node opamp-bode check-benches check-recompute check-model time-bank-op wires signoff datasheet mc400 test clean
 
 all: sizing netlists schematics layout gds variants
 
@@ -25,9 +25,14 @@ setup:
 
 sizing: build/sizing.json
 
-build/sizing.json: $(SIZING_SOURCES)
+# The sizing takes each ngspice run whose deck is unchanged from build/sizing_runs, and leaves
+# build/sizing.json as it was where the sizing is unchanged, so that nothing after it is made again.
+build/sizing.json: build/sizing.stamp ;
+
+build/sizing.stamp: $(SIZING_SOURCES)
 	@mkdir -p build
-	$(PYTHON) -m lusgen.sizing --json $@ --report build/sizing.md
+	$(PYTHON) -m lusgen.sizing --json build/sizing.json --report build/sizing.md
+	@touch $@
 
 netlists: build/netlists.stamp
 
@@ -74,23 +79,34 @@ schematics:
 	    echo "wrote $$rc"; \
 	done
 
-# Magic goes on with exit status 0 after a Tcl error, so each log and output is checked
+# Each cell is drawn by its own rule, after the subcells that its layout reads: lusgen.build writes
+# the rules (build/mag/order.mk and build/mag/variants.mk) and leaves a script unchanged as a file
+# where its text is unchanged, so that a cell whose script and subcells are unchanged is not drawn
+# again. Magic goes on with exit status 0 after a Tcl error, so each log and output is checked.
+ifdef CELL_RULES
+include $(CELL_RULES)
+
+build/gds/%.gds: build/mag/%.tcl
+	@rm -f build/mag/$*.mag $@
+	@echo "magic: $*"
+	@cd build/mag && $(MAGIC) $*.tcl > $*.log 2>&1 < /dev/null
+	@if grep -E "Error parsing|Unrecognized layer|Unknown|invalid command" build/mag/$*.log; then \
+	    echo "error: magic failed on $*, see build/mag/$*.log"; rm -f $@; exit 1; fi
+	@test -s build/mag/$*.mag && test -s $@ || \
+	    { echo "error: magic wrote no layout for $*, see build/mag/$*.log"; rm -f $@; exit 1; }
+
+draw-cells: $(foreach cell,$($(CELL_LIST)),build/gds/$(cell).gds)
+endif
+
+# $(1): the rules file, $(2): the variable in it that lists the cells
 define draw_cells
-	@for cell in $$(cat $(1)); do \
-	    rm -f build/mag/$$cell.mag build/gds/$$cell.gds; \
-	    echo "magic: $$cell"; \
-	    (cd build/mag && $(MAGIC) $$cell.tcl > $$cell.log 2>&1 < /dev/null); \
-	    if grep -E "Error parsing|Unrecognized layer|Unknown|invalid command" build/mag/$$cell.log; then \
-	        echo "error: magic failed on $$cell, see build/mag/$$cell.log"; exit 1; fi; \
-	    test -s build/mag/$$cell.mag && test -s build/gds/$$cell.gds || \
-	        { echo "error: magic wrote no layout for $$cell, see build/mag/$$cell.log"; exit 1; }; \
-	done
+	@$(MAKE) --no-print-directory draw-cells CELL_RULES=$(1) CELL_LIST=$(2)
 endef
 
 layout: build/layout.stamp
 
 build/layout.stamp: build/netlists.stamp
-	$(call draw_cells,build/mag/order.txt)
+	$(call draw_cells,build/mag/order.mk,DRAWN_CELLS)
 	@touch $@
 
 # Size variants of the block, drawn after the main cells whose switch cells they share.
@@ -101,7 +117,7 @@ build/variants/names.txt: build/sizing.json $(SOURCES) $(VARIANT_TABLE)
 	$(PYTHON) -m lusgen.build --sizing build/sizing.json --build build --variants $(VARIANT_TABLE)
 
 build/variants.stamp: build/layout.stamp build/variants/names.txt
-	$(call draw_cells,build/mag/variants.txt)
+	$(call draw_cells,build/mag/variants.mk,VARIANT_CELLS)
 	@touch $@
 
 gds: layout

@@ -8,6 +8,7 @@ import sys
 from lusgen.benches.opamp_decks import write_decks
 from lusgen.blocks.opamp5v import opamp5v, rz_sizing
 from lusgen.blocks.r2r_dac import r2r_dac, resistance_view
+from lusgen.cell import write_text
 from lusgen.primitives.matched_pair import pair_nfet5
 from lusgen.variants import VariantError, ladder_name, variants
 
@@ -31,8 +32,7 @@ def write_opamp_extras(sizing, build):
     for path in write_decks(sizing, os.path.join(build, "generated", "benches")):
         print(f"wrote {path}")
     path = os.path.join(build, "opamp5v.sizing.json")
-    with open(path, "w") as handle:
-        json.dump(rz_sizing(sizing), handle, indent=2)
+    write_text(path, json.dumps(rz_sizing(sizing), indent=2))
     print(f"wrote {path}")
 
 
@@ -75,29 +75,45 @@ def new_cells(order, drawn):
     return fresh
 
 
-def write_all(cell_list, build, order_file="order.txt", drawn=None):
+def cell_rules(order, variable):
+    """Make rules that draw each cell of order after the subcells that its layout reads.
+
+    Each cell's GDS depends on its Magic script (build/mag/NAME.tcl, by the pattern rule of the
+    Makefile) and on the GDS of each subcell, which Magic writes together with its .mag. A cell
+    whose script and subcells are unchanged is not drawn again.
+    """
+    lines = [f"# {variable}: written by lusgen.build, one rule for each cell that it draws",
+             f"{variable} := " + " ".join(cell.name for cell in order)]
+    for cell in order:
+        children = sorted({child.name for child in cell.subcells})
+        if children:
+            lines.append(f"build/gds/{cell.name}.gds: " + " ".join(f"build/gds/{name}.gds" for name in children))
+    return "\n".join(lines) + "\n"
+
+
+def write_all(cell_list, build, order_file="order.txt", drawn=None, variable="DRAWN_CELLS"):
     order = new_cells(drawing_order(cell_list), {} if drawn is None else drawn)
     for cell in order:
         cell.write(build)
-        print(f"wrote {cell.name}")
-    with open(os.path.join(build, "mag", order_file), "w") as handle:
-        handle.write("\n".join(cell.name for cell in order) + "\n")
+        changed = [view for view, flag in (("netlist", cell.netlist_changed), ("script", cell.script_changed)) if flag]
+        print(f"wrote {cell.name}: {' and '.join(changed)}" if changed else f"{cell.name}: unchanged")
+    write_text(os.path.join(build, "mag", order_file), "\n".join(cell.name for cell in order) + "\n")
+    write_text(os.path.join(build, "mag", order_file.replace(".txt", ".mk")), cell_rules(order, variable))
 
 
 def write_variants(base, table, build):
     """Each variant's cells that the main build does not draw, and each variant's own sizing."""
     drawn = {cell.name: cell for cell in drawing_order(cells(base))}
     found = variant_cells(base, table)
-    write_all([block for block, _ in found], build, "variants.txt", drawn)
+    write_all([block for block, _ in found], build, "variants.txt", drawn, "VARIANT_CELLS")
     folder = os.path.join(build, "variants")
     os.makedirs(folder, exist_ok=True)
     for block, sizing in found:
-        with open(os.path.join(folder, f"{block.name}.sizing.json"), "w") as handle:
-            json.dump(sizing, handle, indent=2)
-        with open(os.path.join(folder, f"{block.name}.ladder"), "w") as handle:
-            handle.write(block.ladder.name + "\n")
+        write_text(os.path.join(folder, f"{block.name}.sizing.json"), json.dumps(sizing, indent=2))
+        write_text(os.path.join(folder, f"{block.name}.ladder"), block.ladder.name + "\n")
         print(f"wrote {block.name}: {sizing['bits']} bits, {sizing['resistor']['device']} "
               f"{sizing['resistor']['width']:g} x {sizing['resistor']['length']:g} um")
+    # written every time, since make takes its time for that of the whole step
     with open(os.path.join(folder, "names.txt"), "w") as handle:
         handle.write("\n".join(block.name for block, _ in found) + "\n")
 

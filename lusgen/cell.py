@@ -5,6 +5,20 @@ import os
 from lusgen import kit
 
 
+def write_text(path, text):
+    """Write text to path unless the file holds it already, so that its time tells make when it
+    last changed. Returns True where the file was written."""
+    try:
+        with open(path) as handle:
+            if handle.read() == text:
+                return False
+    except (OSError, UnicodeDecodeError):
+        pass
+    with open(path, "w") as handle:
+        handle.write(text)
+    return True
+
+
 class Cell:
     """A layout cell with its ports, SPICE body and Magic drawing commands."""
 
@@ -97,18 +111,16 @@ class Cell:
         """Write build/SPICE_FOLDER/NAME.spice alone, for a cell that has no layout yet."""
         os.makedirs(os.path.join(build, self.spice_folder), exist_ok=True)
         spice_path = os.path.join(build, self.spice_folder, f"{self.name}.spice")
-        with open(spice_path, "w") as handle:
-            handle.write(self.spice())
+        self.netlist_changed = write_text(spice_path, self.spice())
         return spice_path
 
     def write(self, build="build"):
-        """Write build/SPICE_FOLDER/NAME.spice and build/mag/NAME.tcl."""
+        """Write build/SPICE_FOLDER/NAME.spice and build/mag/NAME.tcl, each only where it changed."""
         for folder in ("mag", "gds"):
             os.makedirs(os.path.join(build, folder), exist_ok=True)
         spice_path = self.write_netlist(build)
         tcl_path = os.path.join(build, "mag", f"{self.name}.tcl")
-        with open(tcl_path, "w") as handle:
-            handle.write(self.magic_script())
+        self.script_changed = write_text(tcl_path, self.magic_script())
         return spice_path, tcl_path
 
 

@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from lusgen import kit
+from lusgen.cell import write_text
 from lusgen.benches import opamp_ac, opamp_swing
 
 GENERATOR = "lusgen.benches.opamp_decks"
@@ -162,6 +163,6 @@ def write_decks(sizing, folder):
     paths = []
     for name in NAMES:
         path = folder / f"{name}.spice"
-        path.write_text(decks[name])
+        write_text(path, decks[name])
         paths.append(path)
     return paths

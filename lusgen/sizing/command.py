@@ -5,11 +5,13 @@ import json
 import sys
 from pathlib import Path
 
+from lusgen.cell import write_text
 from lusgen.sizing.area import block_area
 from lusgen.sizing.compare import second_simulations
 from lusgen.sizing.limits import LIMITS, SizingError, read_limits
 from lusgen.sizing.opamp import BIPOLAR_LIMITS, compare_model, size_opamp
 from lusgen.sizing.report import misses, report
+from lusgen.sizing.runs import keep_runs_in
 from lusgen.sizing.resistor import (BITS, DEVICE, DUMMIES_PER_END, LENGTH_STEP_UM, SAMPLES, SEED,
                                     TARGET_PERCENTILE, TARGET_UNIT_OHM, choose_width,
                                     device_choice, mismatch_draws, resistance_grid, vref_currents)
@@ -94,14 +96,19 @@ def main(argv=None):
     parser.add_argument("--report", default="build/sizing.md")
     parser.add_argument("--compare", action="store_true",
                         help="run the second simulations of settling, VREF current and switches")
-    parser.add_argument("--work", help="keep the ngspice run folders under this folder")
+    parser.add_argument("--work", help="keep the ngspice run folders under this folder (each run is then run)")
+    parser.add_argument("--store", help="the run store, whose unchanged decks are not run again "
+                                        "(default: the folder sizing_runs beside --json)")
+    parser.add_argument("--no-store", action="store_true", help="run every deck, and keep no store")
     args = parser.parse_args(argv)
-
+    keep_runs_in(None if args.no_store else args.store or Path(args.json).parent / "sizing_runs")
     try:
         limits = read_limits(args.limits)
         sizing = size(limits, args.work, args.compare, args.bipolar_limits)
     except SizingError as error:
         sys.exit(f"error: {error}")
+    finally:
+        keep_runs_in(None)
     failures = misses(sizing)
     text = report(sizing, failures)
     print(text)
@@ -113,5 +120,7 @@ def main(argv=None):
         sys.exit("error: sizing misses the specification:\n  " + "\n  ".join(failures)
                  + f"\n{args.json} was not written")
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.json).write_text(json.dumps(sizing, indent=2) + "\n")
-    print(f"wrote {args.json} and {args.report}")
+    if write_text(args.json, json.dumps(sizing, indent=2) + "\n"):
+        print(f"wrote {args.json} and {args.report}")
+    else:
+        print(f"wrote {args.report}; {args.json} holds this sizing already and was left as it was")

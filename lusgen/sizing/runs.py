@@ -1,5 +1,7 @@
 """ngspice runs of the sizing"""
 
+import hashlib
+import json
 import math
 import os
 import re
@@ -13,10 +15,66 @@ import numpy as np
 
 from lusgen.sizing.limits import SizingError
 from lusgen.sizing.resistor import SEED
-from lusgen.spice import run_batch
+from lusgen.spice import KIT_SETTINGS, run_batch
 
 # outputs of decks already run in this process, by program and deck text
 finished_runs = {}
+
+# folder of the sizing's run store, or None; see keep_runs_in
+store_folder = None
+STORE_FORMAT = 1
+INCLUDED = re.compile(r"^\.(?:lib|include)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def keep_runs_in(folder):
+    """Keep each run's output in folder under a key of everything that the run reads.
+
+    The key is a hash of the deck's text, the start-up settings and seed of run_batch, the
+    ngspice program's path, size and time, and the path, size and time of every file that the
+    deck names on a .lib or .include line. A later sizing whose deck has the same key takes the
+    output from the store and runs nothing; a changed deck, program or named file runs again.
+    Files that a named file includes in turn (the kit's model files behind its library) are not
+    in the key, so a kit changed in place needs make clean. None turns the store off.
+    """
+    global store_folder
+    store_folder = None if folder is None else Path(folder)
+
+
+def file_stamp(path):
+    try:
+        status = os.stat(path)
+    except OSError:
+        return f"{path} missing"
+    return f"{os.path.realpath(path)} {status.st_size} {status.st_mtime_ns}"
+
+
+def run_key(program, deck):
+    parts = [f"format {STORE_FORMAT}", KIT_SETTINGS, f"seed {SEED}", file_stamp(program), deck,
+             *(file_stamp(path) for path in INCLUDED.findall(deck))]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def stored_run(key):
+    """The stored output under key, or None where there is none or it cannot be read whole."""
+    if store_folder is None:
+        return None
+    try:
+        run = json.loads((store_folder / f"{key}.json").read_text())
+    except (OSError, ValueError):
+        return None
+    if not (isinstance(run, dict) and isinstance(run.get("output"), str)
+            and isinstance(run.get("files"), dict) and isinstance(run.get("seconds"), (int, float))):
+        return None
+    return run
+
+
+def store_run(key, run):
+    if store_folder is None:
+        return
+    store_folder.mkdir(parents=True, exist_ok=True)
+    temporary = store_folder / f"{key}.part"
+    temporary.write_text(json.dumps(run))
+    temporary.replace(store_folder / f"{key}.json")
 
 
 def ngspice_program():
@@ -49,6 +107,14 @@ def run_decks(decks, work=None):
     """Run each deck in its own folder, one ngspice per CPU at a time; outputs by label."""
     program = ngspice_program()
     waiting = {label: deck for label, deck in decks.items() if (program, deck) not in finished_runs}
+    keys = {label: run_key(program, deck) for label, deck in waiting.items()}
+
+    # a run whose folder is to be kept is always run
+    for label, key in keys.items():
+        run = stored_run(key) if work is None else None
+        if run is not None:
+            print(f"ngspice {label}: taken from the run store ({run['seconds']:.1f} s when it ran)", flush=True)
+            finished_runs[(program, waiting.pop(label))] = run
     if waiting:
         workers = min(len(waiting), len(os.sched_getaffinity(0)))
         with tempfile.TemporaryDirectory(prefix="lusgen_sizing_") as scratch:
@@ -58,6 +124,8 @@ def run_decks(decks, work=None):
                         for label, deck in waiting.items()}
                 for label, job in jobs.items():
                     finished_runs[(program, waiting[label])] = job.result()
+                    if work is None:
+                        store_run(keys[label], finished_runs[(program, waiting[label])])
     return {label: finished_runs[(program, deck)] for label, deck in decks.items()}
 
 

@@ -35,10 +35,10 @@ The sky130A kit must be under `PDK_ROOT` (default `/opt/pdk`). A kit other than 
 | Target | What it makes |
 |---|---|
 | `setup` | the virtual environment `.venv` with the packages of `requirements.txt` |
-| `sizing` | `build/sizing.json` and the sizing report `build/sizing.md`, the ladder's and the op-amp opamp5v's |
-| `netlists` | `build/spice/CELL.spice` and `build/mag/CELL.tcl` for every drawn cell (the block's and the op-amp's own netlists in `build/generated`, since LVS takes theirs from xschem), and the op-amp's bench decks `build/generated/benches/opamp_*.spice`, which its xschem testbenches repeat |
+| `sizing` | `build/sizing.json` and the sizing report `build/sizing.md`, the ladder's and the op-amp opamp5v's. Each ngspice run of the sizing is kept in `build/sizing_runs` under a key of its deck, so a later sizing whose decks are unchanged runs no ngspice, and `build/sizing.json` keeps its time where its text is unchanged |
+| `netlists` | `build/spice/CELL.spice` and `build/mag/CELL.tcl` for every drawn cell, each written only where its text changed, (the block's and the op-amp's own netlists in `build/generated`, since LVS takes theirs from xschem), and the op-amp's bench decks `build/generated/benches/opamp_*.spice`, which its xschem testbenches repeat |
 | `schematics` | the xschem symbols and schematics in `xschem/`, typed out by `lusgen.views.xschem` (the op-amp's from the sizing) and checked against the committed ones, then xschem's netlists `build/spice/r2r_dac8.spice`, `build/spice/opamp5v.spice` and `build/benches/tb_NAME.spice` (the op-amp's `tb_opamp_*`) |
-| `layout`, `gds` | `build/mag/CELL.mag` and `build/gds/CELL.gds` through Magic |
+| `layout`, `gds` | `build/mag/CELL.mag` and `build/gds/CELL.gds` through Magic, one rule for each cell from `build/mag/order.mk`: a cell is drawn again only where its Magic script or the layout of one of its subcells changed, so a fault's copy redraws only the cells that its patch touches |
 | `variants` | the size variants of the block listed in `lusgen/variants.toml`, each with its netlist `build/spice/NAME.spice`, its layout and its own sizing `build/variants/NAME.sizing.json` |
 | `check-variants` | the layout check and the VREF/3 check on every size variant |
 | `supply-current` | the peak, RMS and average supply current of the extracted block over both full-scale steps at ff, -40 C and 3.6 V, from `benches/supply_current.sp` |
