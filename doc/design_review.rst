@@ -30,9 +30,14 @@ it touches. A covering test that is not built yet stays on the pending list (``s
        extracted netlist at tens of transistors.
      - ``.ci/run`` is timed under ``taskset -c 0,1`` on a clean clone, and ``doc/ci.md`` keeps the
        measured table. Magic extracts one transistor per finger, so each device is drawn as a few wide
-       fingers (Table 3). The extracted switch bank holds 244 transistors, drivers included, and
+       fingers (Table 3). The extracted switch bank holds 246 transistors, drivers included, and
        ``make time-bank-op`` times one operating point of it against the schematic netlists in every CI
-       run. The bench times are measured when the benches exist.
+       run. ``doc/ci.md`` gives one run of each bench on one core. Until commit 3ce19cb each fault's
+       build redid the whole sizing and drew every cell. Since then the sizing takes its unchanged
+       ngspice runs from a store and make draws a cell only where its script or a subcell changed, and
+       ``tests/test_incremental_build.py`` requires that a copy patched with msb_2r_missized draws only
+       r2r_ladder8, r2r_dac8 and r2r_dac8_rc with no ngspice run, and that one patched with
+       model_pole_halved rebuilds only the model.
    * - 2
      - End dummy count. With two dummies per end, the end_dummy_missing patch takes away the dummy at one
        end only. A unit-size dummy still ends that side, and a check that asks only for dummies at both ends

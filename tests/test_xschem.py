@@ -29,11 +29,11 @@ DECKS = {
         "show r : r", ".endc"],
     "tb_settling": SUPPLIES + REFERENCES + [
         f"vd{bit} D{bit} 0 pulse(0 {{vdd}} 50n 1n 1n 1.5u 10u)" for bit in range(8)] + [
-        ".control", "tran 1n 3.1u 0 5n", "wrdata settling.txt v(out)", ".endc"],
+        ".control", "tran 1n 3.1u 0 10n", "wrdata settling.txt v(out)", ".endc"],
     "tb_glitch": SUPPLIES + REFERENCES + [
         f"vd{bit} D{bit} 0 pulse({{vdd}} 0 100n 1n 1n 1u 10u)" for bit in range(7)] + [
         "vd7 D7 0 pulse(0 {vdd} 100n 1n 1n 1u 10u)",
-        ".control", "tran 0.1n 2.1u 0 2n", "wrdata glitch.txt v(out)", ".endc"],
+        ".control", "tran 0.1n 2.1u 0 5n", "wrdata glitch.txt v(out)", ".endc"],
     "tb_multiplier": SUPPLIES + ["vrefl VREFL 0 {vdd/2}", "vfrac frac 0 0", "bvrefh VREFH 0 v = {vdd} * v(frac)"]
     + CODE + [".control", "alter vcode dc = 0", "dc vfrac 0 1 0.025", "wrdata multiplier0.txt v(vrefh) v(out)",
               "alter vcode dc = 255", "dc vfrac 0 1 0.025", "wrdata multiplier255.txt v(vrefh) v(out)", ".endc"],

@@ -60,7 +60,7 @@ C {vsource.sym} 1140 400 0 0 {name=vd7 value="pulse(0 \{vdd\} 100n 1n 1n 1u 10u)
 C {lab_pin.sym} 1140 370 0 1 {name=l38 lab=D7}
 C {lab_pin.sym} 1140 430 0 1 {name=l39 lab=0}
 C {code_shown.sym} -200 400 0 0 {name=control only_toplevel=false value=".control
-tran 0.1n 2.1u 0 2n
+tran 0.1n 2.1u 0 5n
 wrdata glitch.txt v(out)
 .endc"}
 C {code_shown.sym} -200 800 0 0 {name=cace only_toplevel=false value="* CACE run CACE\{N\} of CACE\{filename\} in CACE\{simpath\}

@@ -297,15 +297,15 @@ def benches():
             "dc vcode 0 255 1",
             "wrdata linearity.txt v(out) i(vrefh)",
             "show r : r"]),
-        # A step of at most 5 ns is under 1 % of the least settling time of the grid (0.61 us).
-        # The 1.5 us holds stay, since the value at the end of a hold is the final value.
+        # The band entry is interpolated between time points, so a step of at most 10 ns moves the
+        # least settling time of the grid (0.61 us) by under 0.1 %. The 1.5 us holds stay, since the
+        # value at the end of a hold is taken as the final value.
         "tb_settling": bench(REFERENCES, pulse_drivers(full_step, full_step), [
-            "tran 1n 3.1u 0 5n",
+            "tran 1n 3.1u 0 10n",
             "wrdata settling.txt v(out)"]),
-        # code 127 to 128 at 100 ns and back at 1.101 us, all edges at once, steps of at most
-        # two input edges
+        # code 127 to 128 at 100 ns and back at 1.101 us, all edges at once, steps of at most 5 ns
         "tb_glitch": bench(REFERENCES, pulse_drivers(falling, rising), [
-            "tran 0.1n 2.1u 0 2n",
+            "tran 0.1n 2.1u 0 5n",
             "wrdata glitch.txt v(out)"]),
         "tb_multiplier": bench(multiplying, code_drivers(), [
             "alter vcode dc = 0",
