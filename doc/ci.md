@@ -30,7 +30,7 @@ At that commit the sign-off of r2r_dac8 holds the laid-out block with its LEF ab
 
 The sign-off times are the ones that `signoff run` printed for each check, and the other steps are the differences between the step stamps that `.ci/run` prints. Each check's time in the sign-off counts from the start of the run, except the faults, which start when the spec check ends. The checks after the sign-off share the extraction that the build made (`build/extract.stamp`), so none of them extracts again.
 
-The clean-clone run of commit 806d119, whose faults were listed in their older order, took 1,951 s in the same way, with the r2r_dac8 sign-off at 1,457 s. The run of fb24e7f, before any of the changes below, took 2,415 s, with that sign-off at about 2,175 s.
+A clean clone of 16903dd, which differs from 5f08a60 only in this page, then ran the same job alone on cores 0 and 1 of the otherwise idle machine. It took 1,874 s, with pytest at 180 s (766 passed, 1 expected miss), the r2r_dac8 sign-off at 1,396 s (its spec check ended 1,145 s from its start, and its faults took 250 s) and the same two verdicts. The clean-clone run of commit 806d119, whose faults were listed in their older order, took 1,951 s in the same way, with the r2r_dac8 sign-off at 1,457 s. The run of fb24e7f, before any of the changes below, took 2,415 s, with that sign-off at about 2,175 s.
 
 ## r2r_dac8's sign-off against 33aa645
 
