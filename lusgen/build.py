@@ -8,7 +8,7 @@ import sys
 from lusgen.benches.opamp_decks import write_decks
 from lusgen.blocks.opamp5v import opamp5v, rz_sizing
 from lusgen.blocks.r2r_dac import r2r_dac, resistance_view
-from lusgen.cell import write_text
+from lusgen.files import write_text
 from lusgen.primitives.matched_pair import pair_nfet5
 from lusgen.variants import VariantError, ladder_name, variants
 

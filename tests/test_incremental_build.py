@@ -17,7 +17,8 @@ from pathlib import Path
 import pytest
 
 from lusgen.build import cell_rules
-from lusgen.cell import Cell, write_text
+from lusgen.cell import Cell
+from lusgen.files import write_text
 from lusgen.sizing import runs
 from lusgen.sizing.limits import SizingError
 

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from lusgen import kit
-from lusgen.cell import write_text
+from lusgen.files import write_text
 from lusgen.benches import opamp_ac, opamp_swing
 
 GENERATOR = "lusgen.benches.opamp_decks"

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from lusgen.cell import write_text
+from lusgen.files import write_text
 from lusgen.sizing.area import block_area
 from lusgen.sizing.compare import second_simulations
 from lusgen.sizing.limits import LIMITS, SizingError, read_limits
@@ -97,11 +97,10 @@ def main(argv=None):
     parser.add_argument("--compare", action="store_true",
                         help="run the second simulations of settling, VREF current and switches")
     parser.add_argument("--work", help="keep the ngspice run folders under this folder (each run is then run)")
-    parser.add_argument("--store", help="the run store, whose unchanged decks are not run again "
-                                        "(default: the folder sizing_runs beside --json)")
-    parser.add_argument("--no-store", action="store_true", help="run every deck, and keep no store")
     args = parser.parse_args(argv)
-    keep_runs_in(None if args.no_store else args.store or Path(args.json).parent / "sizing_runs")
+
+    # unchanged decks are taken from the run store beside the sizing
+    keep_runs_in(Path(args.json).parent / "sizing_runs")
     try:
         limits = read_limits(args.limits)
         sizing = size(limits, args.work, args.compare, args.bipolar_limits)
